@@ -5,7 +5,7 @@
 * power-down entry), vdd's current plus the magnitude of the average current through the vref pin:
 * current taken from vref reaches vss without passing vdd, so vdd alone would hide it. The average
 * comes before the magnitude: the trapezoidal rule rings capacitor currents from one step to the
-* next, and an average of magnitudes counted that as current (docs/design-notes.md).
+* next, and an average of magnitudes counted that as current (doc/design-notes.md).
 * The reference sink stays on in power-down; the ibias pin's level is printed (design review R3).
 .include ../cells/juramp_channel.spice
 .include rig.inc

@@ -2,7 +2,7 @@
 * (make -C rtl cosim builds the library). Included by the decks that wake the channel.
 * Each deck sets .param t_pd (pd's fall) and defines vpd; the clock runs at 1 MHz with 5 ns edges,
 * and clk, rst_n and pd reach the logic through 1 kohm; fs_count = 100: at ss_cold the servo's
-* slow settling mode (~20 us) still left out 2.3 mV low after 60 cycles (docs/design-notes.md).
+* slow settling mode (~20 us) still left out 2.3 mV low after 60 cycles (doc/design-notes.md).
 * Vector order: the first node of each d_cosim vector is its most significant bit:
 *   i = {clk, rst_n, pd, fs_count[7:0]}, o = {en, park, fs_r, fs_c, ready}
 .model seq d_cosim simulation="$ROOT/build/seq/juramp_seq_cosim.so"

@@ -1,9 +1,9 @@
 """Draws the datasheet's plots from a signoff run's tables (schematic simulation).
 
-    signoff run signoff/juramp.toml && python3 docs/plots.py
+    signoff run signoff/juramp.toml && python3 doc/plots.py
 
 Reads build/signoff/juramp/spec/{ac,wakeup,record}/CORNER/*.dat (written by the benches' wrdata)
-and writes docs/ac.png, docs/wakeup_tt.png and docs/record_tt.png. The PNGs are generated: edit
+and writes doc/ac.png, doc/wakeup_tt.png and doc/record_tt.png. The PNGs are generated: edit
 this script, not them. Needs matplotlib (pip install matplotlib), for the docs only.
 """
 import sys
@@ -38,7 +38,7 @@ def ac():
     ax.grid(True, which="both", lw=0.3)
     ax.legend()
     fig.tight_layout()
-    fig.savefig(ROOT / "docs/ac.png")
+    fig.savefig(ROOT / "doc/ac.png")
 
 
 def wakeup():
@@ -56,7 +56,7 @@ def wakeup():
     for a in (a1, a2):
         a.grid(True, lw=0.3)
     fig.tight_layout()
-    fig.savefig(ROOT / "docs/wakeup_tt.png")
+    fig.savefig(ROOT / "doc/wakeup_tt.png")
 
 
 def record():
@@ -71,7 +71,7 @@ def record():
     for a in (a1, a2):
         a.grid(True, lw=0.3)
     fig.tight_layout()
-    fig.savefig(ROOT / "docs/record_tt.png")
+    fig.savefig(ROOT / "doc/record_tt.png")
 
 
 if __name__ == "__main__":

@@ -119,3 +119,19 @@ differ by less than ~0.85 mV on a 0.85 V node, which is the spread seen. reltol 
 (0.6 mV over gmin 1e-16..1e-19) but several ss_cold mismatch samples then fell back to the transient
 operating point (offsets of -380 mV); 1e-4 and tighter fell back at ss_cold even without mismatch.
 Kept at the default; R1 at ss_cold stays open (signoff/pending).
+
+## Second cut: the main amplifier (issue 6)
+
+The plan's current-mirror OTA replaces the single-stage form.
+
+## Second cut: the pseudo-resistor and the servo (issue 6)
+
+The pseudo-resistors' wells move to their middle nodes, with the kit's well diodes drawn in.
+
+## Second cut: the settle network and the sequencer (issue 6)
+
+The SOFT state and its switch S3 join the wake-up.
+
+## Second cut: layout of the main amplifier (issue 6)
+
+A1 is drawn by layout/juramp_ota.py.
