@@ -1,6 +1,6 @@
 * power: supply current recording, then power-down current, from one transient.
 * 0-100 us recording (control pins at RECORD levels); at 100 us the pins go to the OFF levels
-* (en 0, park = fs_r = fs_c = 1) with 10 ns edges through 1 kohm, as the sequencer does on pd.
+* (en 0, park = fs_r = fs_c = fs_m = 1) with 10 ns edges through 1 kohm, as the sequencer does on pd.
 * idd averages vdd's current over 20-100 us. ipd averages, over 150-300 us (from 50 us after
 * power-down entry), vdd's current plus the magnitude of the average current through the vref pin:
 * current taken from vref reaches vss without passing vdd, so vdd alone would hide it. The average
@@ -18,6 +18,8 @@ vfsr fs_r_d 0 pwl(0 0 100u 0 100.01u {vdd})
 rfsr fs_r_d fs_r 1k
 vfsc fs_c_d 0 pwl(0 0 100u 0 100.01u {vdd})
 rfsc fs_c_d fs_c 1k
+vfsm fs_m_d 0 pwl(0 0 100u 0 100.01u {vdd})
+rfsm fs_m_d fs_m 1k
 .tran 0.2u 300u
 .meas tran idd_avg avg i(vsup) from=20u to=100u
 .meas tran ivdd_pd avg i(vsup) from=150u to=300u

@@ -1,10 +1,10 @@
 * The wake-up sequencer (rtl/juramp_seq.sv) in ngspice's d_cosim, through Verilator
 * (make -C rtl cosim builds the library). Included by the decks that wake the channel.
 * Each deck sets .param t_pd (pd's fall) and defines vpd; the clock runs at 1 MHz with 5 ns edges,
-* and clk, rst_n and pd reach the logic through 1 kohm; fs_count = 100: at ss_cold the servo's
-* slow settling mode (~20 us) still left out 2.3 mV low after 60 cycles (doc/design-notes.md).
+* and clk, rst_n and pd reach the logic through 1 kohm. fs_count = 80: at ss_cold 64 cycles left
+* out 1.7 mV low after the wake-up, 80 cycles 0.3 mV (doc/design-notes.md).
 * Vector order: the first node of each d_cosim vector is its most significant bit:
-*   i = {clk, rst_n, pd, fs_count[7:0]}, o = {en, park, fs_r, fs_c, ready}
+*   i = {clk, rst_n, pd, fs_count[7:0]}, o = {en, park, fs_r, fs_c, fs_m, ready}
 .model seq d_cosim simulation="$ROOT/build/seq/juramp_seq_cosim.so"
 vclk clk_s 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk clk_s clk 1k
@@ -14,13 +14,14 @@ vhi fs_hi 0 {vdd}
 vlo fs_lo 0 0
 .model seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
 aseq_in [clk rst_n pd] [clk_d rst_d pd_d] seq_in
-aseq_fs [fs_lo fs_hi fs_hi fs_lo fs_lo fs_hi fs_lo fs_lo] [fs7 fs6 fs5 fs4 fs3 fs2 fs1 fs0] seq_in
-aseq [clk_d rst_d pd_d fs7 fs6 fs5 fs4 fs3 fs2 fs1 fs0] [en_q park_q fsr_q fsc_q rdy_q] seq
+aseq_fs [fs_lo fs_hi fs_lo fs_hi fs_lo fs_lo fs_lo fs_lo] [fs7 fs6 fs5 fs4 fs3 fs2 fs1 fs0] seq_in
+aseq [clk_d rst_d pd_d fs7 fs6 fs5 fs4 fs3 fs2 fs1 fs0] [en_q park_q fsr_q fsc_q fsm_q rdy_q] seq
 * the logic's outputs: 5 ns edges, each through the 1 kohm of its output driver
 .model seq_out dac_bridge(out_low=0 out_high={vdd} t_rise=5n t_fall=5n)
-aseq_out [en_q park_q fsr_q fsc_q rdy_q] [en_o park_o fs_r_o fs_c_o ready] seq_out
+aseq_out [en_q park_q fsr_q fsc_q fsm_q rdy_q] [en_o park_o fs_r_o fs_c_o fs_m_o ready] seq_out
 ren en_o en 1k
 rpark park_o park 1k
 rfsr fs_r_o fs_r 1k
 rfsc fs_c_o fs_c 1k
+rfsm fs_m_o fs_m 1k
 cready ready 0 10f

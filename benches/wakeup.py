@@ -4,21 +4,22 @@ signoff runs it once a corner from the project's root with SIGNOFF_HEADER (model
 options), SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR (its run folder). Three ngspice runs:
 
   op      V_DC: out of the enabled channel, control pins at their RECORD levels; the same .op
-          with gmin ten times lower, 1e-18 S against the configured 1e-17 (design review R1); |gain| at 1 kHz, recording
-  noise   the sampled-noise estimate (R9): .noise of the RELEASE state (park 0, fs_r 0, fs_c 1),
-          the rms noise across the electrode capacitance from 1 Hz to 1 GHz, frozen as charge
-          when S2 opens, times the recording gain |v(out)/v(tissue)| at 1 kHz (= C_el/C_f).
+          with gmin ten times lower, 1e-18 S against the configured 1e-17 (design review R1);
+          |gain| at 1 kHz, recording; C_f and C_el as the models give them at the corner
+  noise   the sampled-noise estimate: .noise of the SOFT state (park 0, fs_r 0, fs_c 0, fs_m 1),
+          the rms from 1 Hz to 1 GHz of the charge on x that S3's opening freezes, referred to
+          out: Q_X / C_f = (C_el / C_f) v(x, el_i) + v(x, out), summed by two bench-side VCVS.
           ngspice's devices are silent in a transient, so this is an estimate from .noise.
   tran    the sequencer in d_cosim wakes the channel: pd falls at T_PD after a settled
           power-down; a 100 uV tissue step at T_STEP proves it woke (design review R6)
 
 then benches/measure/wake.py's definition:
-  wakeup_us = max(fs_c's fall, out's last exit from V_DC +- 5 mV) - pd's fall.
+  wakeup_us = max(fs_m's fall, out's last exit from V_DC +- 5 mV) - pd's fall.
 
-Prints wakeup_vdc_v, wakeup_gmin_shift_mv, wakeup_gain_1k, wakeup_noise_est_mvrms, wakeup_us,
-wakeup_residual_mv, wakeup_step_gain_db and wakeup_residual_3sigma_mv (= |residual| + 3 x the
-noise estimate: the worst of most real wake-ups). Exits non-zero, printing no figure, when a run
-fails or a figure can't be found.
+Prints wakeup_vdc_v, wakeup_gmin_shift_mv, wakeup_gain_1k, wakeup_tau_m_us (R_m C_f, from the
+SOFT state's .op), wakeup_noise_est_mvrms, wakeup_us, wakeup_residual_mv, wakeup_step_gain_db
+and wakeup_residual_3sigma_mv (= |residual| + 3 x the noise estimate: the worst of most real
+wake-ups). Exits non-zero, printing no figure, when a run fails or a figure can't be found.
 """
 import math
 import os
@@ -35,6 +36,7 @@ T_PD = 60e-6       # pd's fall: 60 us of settled power-down first (the electrode
 T_STEP = 400e-6    # tissue step, after the wake-up window
 T_END = 480e-6
 STEP = 100e-6
+SOFT_OP_BAND = 20e-3   # the SOFT state's out may sit this far from V_DC (R_f and R_m in parallel)
 
 ROOT = Path.cwd()
 ERRORS = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|Timestep too small|"
@@ -102,29 +104,54 @@ print gmin_shift_mv
 ac lin 1 1k 1k
 let gain_1k = mag(v(out))
 print gain_1k
+let cap_f = @c.xdut.xcf.c1[capacitance]
+let cap_el = @cel[capacitance]
+print cap_f cap_el
 .endc"""))
     vdc = value(log, "vdc_a", "wakeup_op")
     gmin_shift = value(log, "gmin_shift_mv", "wakeup_op")
     gain = value(log, "gain_1k", "wakeup_op")
+    cap_f = value(log, "cap_f", "wakeup_op")
+    cap_el = value(log, "cap_el", "wakeup_op")
+    if not (0 < cap_f < cap_el):
+        raise BenchError(f"wakeup_op: C_f = {cap_f:g} F and C_el = {cap_el:g} F make no amplifier")
 
-    log = ngspice(folder, "wakeup_noise", deck("wakeup: sampled noise, RELEASE state", """
-ven en_d 0 {vdd}
+    log = ngspice(folder, "wakeup_noise", deck("wakeup: frozen charge, SOFT state", f"""
+ven en_d 0 {{vdd}}
 ren en_d en 1k
 vpark park_d 0 0
 rpark park_d park 1k
 vfsr fs_r_d 0 0
 rfsr fs_r_d fs_r 1k
-vfsc fs_c_d 0 {vdd}
+vfsc fs_c_d 0 0
 rfsc fs_c_d fs_c 1k
+vfsm fs_m_d 0 {{vdd}}
+rfsm fs_m_d fs_m 1k
 vsig tissue vref dc 0 ac 1
+* Q_X / C_f, summed on the bench side
+eqel qel 0 el el_i {cap_el / cap_f:.6g}
+eqx qx qel el out 1
 .control
+* the SOFT state's operating point needs more than the default 100 Newton steps at tt: without
+* them it fell back to a transient operating point 0.48 V off V_DC
+option itl1=1000
 op
-noise v(el,el_i) vsig dec 20 1 1g
+print v(out)
+let gds_a = @m.xdut.xsettle.xms3a.msky130_fd_pr__pfet_01v8_lvt[gds]
+let gds_b = @m.xdut.xsettle.xms3b.msky130_fd_pr__pfet_01v8_lvt[gds]
+let rm_ohm = (1 / gds_a) + (1 / gds_b)
+print gds_a gds_b rm_ohm
+noise v(qx) vsig dec 20 1 1g
 setplot noise2
-let x_rms = onoise_total
-print x_rms
+let qx_rms = onoise_total
+print qx_rms
 .endc"""))
-    noise_mv = value(log, "x_rms", "wakeup_noise") * gain * 1e3
+    noise_mv = value(log, "qx_rms", "wakeup_noise") * 1e3
+    soft_out = value(log, "v(out)", "wakeup_noise")
+    if abs(soft_out - vdc) > SOFT_OP_BAND:
+        raise BenchError(f"wakeup_noise: out = {soft_out:.4g} V in the SOFT state's operating point, "
+                         f"{(soft_out - vdc) * 1e3:.3g} mV from V_DC: a false operating point")
+    tau_m_us = value(log, "rm_ohm", "wakeup_noise") * cap_f * 1e6
 
     seq = (ROOT / "benches/seq.inc").read_text().replace("$ROOT", str(ROOT))
     ngspice(folder, "wakeup_tran", deck("wakeup: sequencer in d_cosim wakes the channel", seq + f"""
@@ -135,15 +162,16 @@ vsig tissue vref pwl(0 0 {T_STEP} 0 {T_STEP + 1e-6} {STEP})
 tran 0.1u {T_END}
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.dat v(pd) v(park) v(fs_r) v(fs_c) v(out)
+wrdata wakeup.dat v(pd) v(park) v(fs_r) v(fs_c) v(fs_m) v(out)
 .endc"""))
     names, data = wrtable.read_time(folder / "wakeup.dat")
     col = lambda name: wrtable.column(names, data, name, folder / "wakeup.dat")  # noqa: E731
-    wake_us, residual_mv, step_db = wake.wake(data[:, 0], col("v(pd)"), col("v(fs_c)"), col("v(out)"), vdc, vdd,
+    wake_us, residual_mv, step_db = wake.wake(data[:, 0], col("v(pd)"), col("v(fs_m)"), col("v(out)"), vdc, vdd,
                                                T_STEP, STEP, 20e-6, (20e-6, 60e-6))
     print(f"wakeup_vdc_v = {vdc:.6g}")
     print(f"wakeup_gmin_shift_mv = {gmin_shift:.4g}")
     print(f"wakeup_gain_1k = {gain:.5g}")
+    print(f"wakeup_tau_m_us = {tau_m_us:.4g}")
     print(f"wakeup_noise_est_mvrms = {noise_mv:.4g}")
     print(f"wakeup_residual_mv = {residual_mv:.4g}")
     print(f"wakeup_step_gain_db = {step_db:.4g}")

@@ -12,7 +12,7 @@
 * Recording: out = -(C_el/C_f) v_sig in band; out's DC level is held at vref + V_os2 + i_S R_eq.
 * Stability probes (zero-valued, transparent outside the stab bench): vprobe_*/iprobe_* break
 * the loops at A1's output (main, follow), A2's output (opamp) and A1's + input (servo, settle).
-.subckt juramp_channel vdd vss vref ibias el out en park fs_r fs_c
+.subckt juramp_channel vdd vss vref ibias el out en park fs_r fs_c fs_m
 xbias vdd vss ibias en vbp vcn enb juramp_bias
 * A1: + input vi_a1 (the servo's output), - input el (X)
 xa1 vdd vss vi_a1 el a1o vbp vcn juramp_ota
@@ -36,7 +36,7 @@ xci6 s vi sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 xci7 s vi sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 xci8 s vi sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 xci9 s vi sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xsettle vdd vss park fs_r fs_c out el s vi vref juramp_settle
+xsettle vdd vss park fs_r fs_c fs_m out el s vi vref vbp juramp_settle
 * stability probes (Tian's method): vprobe_L's '+' terminal on the driving side, iprobe_L injects
 * into that same node
 vprobe_a1 a1o out dc 0

@@ -1,20 +1,6 @@
-* juramp_settle: fast-settle and park switches of the servo.
-*
-*   S1  out - R_fs - TG - m1 - PMOS - s     closed while fs_r = 1: the servo integrates through R_fs
-*   S2  out - TG - m2 - PMOS - x            closed while fs_c = 1: the main amplifier a unity follower
-*   P1  out - TG - vref                     closed while park = 1
-*   P2  vi  - TG - vref                     closed while park = 1
-*
-* S1 and S2 are T-switches (design review R2): the device that touches s or x is a lone lvt PMOS
-* whose n-well is on the middle node, and the middle node is tied to vref while the switch is off.
-* So every junction on s and x sits at (s or x) - vref, a few mV, and leaks nothing that R_eq or
-* R_f would turn into an output shift. P1 and P2 touch only driven nodes (out, vi), so plain
-* transmission gates serve there: a T-switch would add nothing. Every lvt PMOS here is 0.42/0.35,
-* the kit's shortest lvt pfet, but S2's x-side switch (0.84/0.35, beside its half-size dummy).
-*
-* The architecture's port list names en too; this network needs none: park, fs_r and fs_c hold
-* every node in power-down (the sequencer's OFF state drives all three high).
-.subckt juramp_settle vdd vss park fs_r fs_c out x s vi vref
+* juramp_settle
+.subckt juramp_settle vdd vss park fs_r fs_c fs_m out x s vi vref vbp
+
 * control inverters: L = 0.5 um, not minimum: in power-down each holds a device off across the
 * full supply, and 0.84/0.15 pfets leaked ~18 nA each at ff_hot (three of them were most of ipd)
 xmi1 park_b park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -59,6 +45,34 @@ xmp1n out park vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=
 xmp1p out park_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp2n vi park vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp2p vi park_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* S3: R_m across C_f, out to x
+* two lvt PMOS in series, in weak inversion at the replica's V_SG, so R_m is U_T over the
+* replica's current per finger, whatever the threshold; well on vref keeps the x-side junction
+* at zero bias
+xms3a out gm m3 vref sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms3b m3 gm x vref sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* S3 gate drive
+* the pass device carries no current; the pull-up holds S3 off at V_SG = vref - vdd
+xms3g gm fs_m g vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms3u gm fs_m vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* R_m replica
+* 30 fingers of S3's 1/4 device, diode-connected, source and well on vref; L = 4 um keeps
+* the drain-induced shift small, since the diode's V_DS follows the threshold
+xmr3 g g vref vref sky130_fd_pr__pfet_01v8_lvt w=30 l=4 nf=30 ad=4.35 as=4.64 pd=38.7 ps=41.28
+* replica current from the vbp line, turned round by an NMOS mirror; vbp parks at vdd in
+* power-down, so the replica then draws nothing
+xmr3p nd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=15 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xmr3d nd nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr3m g nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* isolated n-wells to the substrate, which BSIM4 leaves out
+* S1's and S2's middle nodes, and S3 with its replica on vref; areas are drawing estimates
+xdw1 vss m1 sky130_fd_pr__model__parasitic__diode_ps2nw area=7.5 perim=11
+xdw2 vss m2 sky130_fd_pr__model__parasitic__diode_ps2nw area=12 perim=14
+xdw3 vss vref sky130_fd_pr__model__parasitic__diode_ps2nw area=150 perim=50
+
 * estimated wire loads
 cw_m1 m1 vss 2f
 cw_m2 m2 vss 2f
@@ -66,4 +80,9 @@ cw_rfs rfs vss 2f
 cw_pb park_b vss 3f
 cw_rb fs_r_b vss 3f
 cw_cb fs_c_b vss 3f
+
+cw_m3 m3 vss 1f
+cw_gm gm vss 2f
+cw_g g vss 3f
+cw_nd nd vss 2f
 .ends juramp_settle

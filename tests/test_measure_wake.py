@@ -31,7 +31,7 @@ def pd_falling(t):        # falls through vdd/2 at 100.5 us
     return ramp(t, 100e-6, VDD, 0)
 
 
-def fsc_pulse(t, t_fall):  # rises after pd, falls through vdd/2 at t_fall + 0.5 us
+def fsm_pulse(t, t_fall):  # rises after pd, falls through vdd/2 at t_fall + 0.5 us
     return ramp(t, 101e-6, 0, VDD) - ramp(t, t_fall, 0, VDD)
 
 
@@ -41,8 +41,8 @@ def settling(t, tau, offset=1e-3, gain=112, amp=0.2):
     return VDC + offset + d + step(t, gain)
 
 
-def measure(pd, fsc, out, t=T):
-    return wake.wake(t, pd, fsc, out, VDC, VDD, T_STEP, 100e-6, PRE, POST, BAND)
+def measure(pd, fsm, out, t=T):
+    return wake.wake(t, pd, fsm, out, VDC, VDD, T_STEP, 100e-6, PRE, POST, BAND)
 
 
 def write(path, cols):
@@ -58,24 +58,24 @@ def run(path, *extra):
     return subprocess.run(args, capture_output=True, text=True, cwd=ROOT)
 
 
-def test_fs_c_later_than_out():
-    # out enters the band at 100.5 + 20 ln(0.2 / 4m) = 178.74 us; fs_c falls at 250.5 us
-    us, mv, db = measure(pd_falling(T), fsc_pulse(T, 250e-6), settling(T, 20e-6))
+def test_fs_m_later_than_out():
+    # out enters the band at 100.5 + 20 ln(0.2 / 4m) = 178.74 us; fs_m falls at 250.5 us
+    us, mv, db = measure(pd_falling(T), fsm_pulse(T, 250e-6), settling(T, 20e-6))
     assert us == pytest.approx(150.0, abs=0.05)
     assert mv == pytest.approx(1.0, abs=0.01)
     assert db == pytest.approx(20 * np.log10(112), abs=0.01)
 
 
-def test_out_later_than_fs_c():
-    # out enters the band at 100.5 + 60 ln 50 = 335.22 us; fs_c falls at 250.5 us
-    us, _, _ = measure(pd_falling(T), fsc_pulse(T, 250e-6), settling(T, 60e-6))
+def test_out_later_than_fs_m():
+    # out enters the band at 100.5 + 60 ln 50 = 335.22 us; fs_m falls at 250.5 us
+    us, _, _ = measure(pd_falling(T), fsm_pulse(T, 250e-6), settling(T, 60e-6))
     assert us == pytest.approx(60 * np.log(50), abs=0.05)
 
 
-def test_last_falls_of_pd_and_fs_c_count():
+def test_last_falls_of_pd_and_fs_m_count():
     pd = pd_falling(T) + ramp(T, 50e-6, 0, -VDD) - ramp(T, 60e-6, 0, -VDD)      # low 50..60 us too
-    fsc = fsc_pulse(T, 250e-6) - ramp(T, 120e-6, 0, VDD) + ramp(T, 130e-6, 0, VDD)  # low 120..130 us
-    us, _, _ = measure(pd, fsc, settling(T, 20e-6))
+    fsm = fsm_pulse(T, 250e-6) - ramp(T, 120e-6, 0, VDD) + ramp(T, 130e-6, 0, VDD)  # low 120..130 us
+    us, _, _ = measure(pd, fsm, settling(T, 20e-6))
     assert us == pytest.approx(150.0, abs=0.05)
 
 
@@ -86,35 +86,35 @@ def test_ringing_out_counts_its_last_time_outside():
     fine = np.linspace(100.5e-6, 500e-6, 2_000_001)
     f = fine - 100.5e-6
     last = fine[np.abs(0.02 * np.exp(-f / 50e-6) * np.cos(2 * np.pi * 20e3 * f)) > BAND][-1]
-    us, _, _ = measure(pd_falling(T), fsc_pulse(T, 110e-6), out)
+    us, _, _ = measure(pd_falling(T), fsm_pulse(T, 110e-6), out)
     assert us == pytest.approx((last - 100.5e-6) * 1e6, abs=0.1)
     assert us > 40     # out is first back in the band about 10 us after pd falls
 
 
 def test_inside_band_throughout_counts_from_pd():
     out = VDC + step(T, 112)
-    us, mv, _ = measure(pd_falling(T), fsc_pulse(T, 250e-6), out)
+    us, mv, _ = measure(pd_falling(T), fsm_pulse(T, 250e-6), out)
     assert us == pytest.approx(150.0, abs=0.05)
     assert mv == pytest.approx(0, abs=2e-3)
 
 
 def test_inverted_step_gives_same_gain():
-    _, _, db = measure(pd_falling(T), fsc_pulse(T, 250e-6), settling(T, 20e-6, gain=-112))
+    _, _, db = measure(pd_falling(T), fsm_pulse(T, 250e-6), settling(T, 20e-6, gain=-112))
     assert db == pytest.approx(20 * np.log10(112), abs=0.01)
 
 
-@pytest.mark.parametrize("case", ["pd_rises", "fsc_inverted", "fsc_stays_low", "fsc_only_before_pd",
+@pytest.mark.parametrize("case", ["pd_rises", "fsm_inverted", "fsm_stays_low", "fsm_only_before_pd",
                                   "never_settles", "settles_in_baseline", "dead"])
 def test_no_figure(tmp_path, case):
-    pd, fsc, out = pd_falling(T), fsc_pulse(T, 250e-6), settling(T, 20e-6)
+    pd, fsm, out = pd_falling(T), fsm_pulse(T, 250e-6), settling(T, 20e-6)
     if case == "pd_rises":
         pd = VDD - pd
-    elif case == "fsc_inverted":
-        fsc = VDD - fsc
-    elif case == "fsc_stays_low":
-        fsc = 0 * T
-    elif case == "fsc_only_before_pd":
-        fsc = ramp(T, 50e-6, VDD, 0)
+    elif case == "fsm_inverted":
+        fsm = VDD - fsm
+    elif case == "fsm_stays_low":
+        fsm = 0 * T
+    elif case == "fsm_only_before_pd":
+        fsm = ramp(T, 50e-6, VDD, 0)
     elif case == "never_settles":
         out = VDC + 0.2 + step(T, 112)
     elif case == "settles_in_baseline":
@@ -122,13 +122,13 @@ def test_no_figure(tmp_path, case):
     elif case == "dead":
         out = VDC + step(T, 10)     # never leaves the band, 20 dB step
     with pytest.raises(NoFigure):
-        measure(pd, fsc, out)
-    r = run(write(tmp_path / "w.dat", {"v(pd)": pd, "v(fs_c)": fsc, "v(out)": out}))
+        measure(pd, fsm, out)
+    r = run(write(tmp_path / "w.dat", {"v(pd)": pd, "v(fs_m)": fsm, "v(out)": out}))
     assert r.returncode == 1 and r.stdout == "" and "no figure" in r.stderr
 
 
 def test_cli_prints_figures(tmp_path):
-    f = write(tmp_path / "w.dat", {"v(pd)": pd_falling(T), "v(fs_c)": fsc_pulse(T, 250e-6),
+    f = write(tmp_path / "w.dat", {"v(pd)": pd_falling(T), "v(fs_m)": fsm_pulse(T, 250e-6),
                                    "v(out)": settling(T, 20e-6)})
     r = run(f)
     assert r.returncode == 0, r.stderr
@@ -141,9 +141,9 @@ def test_cli_prints_figures(tmp_path):
 @pytest.mark.parametrize("damage", ["missing_column", "number", "empty", "no_file", "short_record",
                                     "nan", "time_backwards"])
 def test_bad_input_fails(tmp_path, damage):
-    cols = {"v(pd)": pd_falling(T), "v(fs_c)": fsc_pulse(T, 250e-6), "v(out)": settling(T, 20e-6)}
+    cols = {"v(pd)": pd_falling(T), "v(fs_m)": fsm_pulse(T, 250e-6), "v(out)": settling(T, 20e-6)}
     if damage == "missing_column":
-        del cols["v(fs_c)"]
+        del cols["v(fs_m)"]
     f = write(tmp_path / "w.dat", cols)
     lines = f.read_text().splitlines()
     if damage == "number":
@@ -174,3 +174,13 @@ def test_ngspice_record(tmp_path):
     got = dict(line.split(" = ") for line in r.stdout.splitlines())
     assert float(got["wakeup_us"]) == pytest.approx(100.505 + 40 * np.log(0.9 / 5e-3) - 100.5, abs=0.2)
     assert float(got["wakeup_step_gain_db"]) == pytest.approx(40.98, abs=0.02)
+
+
+def test_fs_m_not_fs_c_ends_the_wake(tmp_path):
+    # fs_c falls at 200.5 us, fs_m at 250.5 us: the figure follows fs_m, S3 being the last switch
+    cols = {"v(pd)": pd_falling(T), "v(fs_c)": fsm_pulse(T, 200e-6), "v(fs_m)": fsm_pulse(T, 250e-6),
+            "v(out)": settling(T, 20e-6)}
+    r = run(write(tmp_path / "w.dat", cols))
+    assert r.returncode == 0, r.stderr
+    got = dict(line.split(" = ") for line in r.stdout.splitlines())
+    assert float(got["wakeup_us"]) == pytest.approx(150.0, abs=0.05)

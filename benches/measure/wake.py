@@ -1,13 +1,14 @@
 """Wake-up time of the channel from a transient.
 
 Input: a wrdata table (set wr_singlescale, set wr_vecnames) with columns
-time, pd, fs_c and out, e.g.  wrdata wake.dat v(pd) v(fs_c) v(out)
+time, pd, fs_m and out, e.g.  wrdata wake.dat v(pd) v(fs_m) v(out)
 
 Edges are crossings of vdd/2, linearly interpolated. The wake window runs
 from pd's fall to the tissue step at t_step:
 
     t_pd   last fall of pd before t_step; pd must then be low at t_step
-    t_fs   last fall of fs_c in [t_pd, t_step]; fs_c must be low at t_step
+    t_fs   last fall of fs_m (S3 opens, the last switch) in [t_pd, t_step]; fs_m must
+           be low at t_step
     t_out  last time in [t_pd, t_step) at which |out - V_DC| > band, i.e.
            out's final entry into the band (t_pd if out never leaves it);
            out must be inside the band at the last sample before t_step
@@ -24,7 +25,7 @@ after wake-up and after the baseline window, must move out by 30 dB or more:
 Usage:
     python3 benches/measure/wake.py FILE --vdc 0.9012 --vdd 1.8 --step-at 300e-6
         --pre 20e-6 --post 20e-6 60e-6 [--step 100e-6] [--band 5e-3]
-        [--min-gain-db 30] [--pd 'v(pd)'] [--fsc 'v(fs_c)'] [--out 'v(out)']
+        [--min-gain-db 30] [--pd 'v(pd)'] [--fsm 'v(fs_m)'] [--out 'v(out)']
 prints wakeup_us, wakeup_residual_mv and wakeup_step_gain_db, or nothing
 (exit 1) if there is no figure, or nothing (exit 2) if the input is bad.
 """
@@ -78,7 +79,7 @@ def mean(t, y, t0, t1):
     return np.sum((ys[1:] + ys[:-1]) * np.diff(ts)) / 2 / (t1 - t0)
 
 
-def wake(t, pd, fsc, out, vdc, vdd, t_step, step, pre, post, band=5e-3, min_gain_db=30.0):
+def wake(t, pd, fsm, out, vdc, vdd, t_step, step, pre, post, band=5e-3, min_gain_db=30.0):
     """Return (wakeup_us, residual_mv, step_gain_db)."""
     a, b = post
     if not (pre > 0 and 0 <= a < b and step > 0):
@@ -87,7 +88,7 @@ def wake(t, pd, fsc, out, vdc, vdd, t_step, step, pre, post, band=5e-3, min_gain
         raise MeasureError(f"step windows [{t_step - pre:g}, {t_step + b:g}] s are not inside "
                            f"the record [{t[0]:g}, {t[-1]:g}] s")
     t_pd = last_fall(t, pd, vdd / 2, t[0], t_step, "pd")
-    t_fs = last_fall(t, fsc, vdd / 2, t_pd, t_step, "fs_c")
+    t_fs = last_fall(t, fsm, vdd / 2, t_pd, t_step, "fs_m")
     t_out = settle(t, out, vdc, band, t_pd, t_step)
     t_awake = max(t_fs, t_out)
     if t_awake > t_step - pre:
@@ -113,13 +114,13 @@ def main():
     p.add_argument("--band", type=float, default=5e-3, help="half-width of the settling band (V)")
     p.add_argument("--min-gain-db", type=float, default=30.0)
     p.add_argument("--pd", default="v(pd)")
-    p.add_argument("--fsc", default="v(fs_c)")
+    p.add_argument("--fsm", default="v(fs_m)")
     p.add_argument("--out", default="v(out)")
     args = p.parse_args()
     names, data = wrtable.read_time(args.file)
     col = lambda name: wrtable.column(names, data, name, args.file)
     t = data[:, 0]
-    us, mv, db = wake(t, col(args.pd), col(args.fsc), col(args.out), args.vdc, args.vdd,
+    us, mv, db = wake(t, col(args.pd), col(args.fsm), col(args.out), args.vdc, args.vdd,
                       args.step_at, args.step, args.pre, args.post, args.band, args.min_gain_db)
     print(f"wakeup_us = {us:.4f}")
     print(f"wakeup_residual_mv = {mv:.4f}")
