@@ -6,10 +6,14 @@ options), SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR (its run folder). Thr
   op      V_DC: out of the enabled channel, control pins at their RECORD levels; the same .op
           with gmin ten times lower, 1e-18 S against the configured 1e-17 (design review R1);
           |gain| at 1 kHz, recording; C_f and C_el as the models give them at the corner
-  noise   the sampled-noise estimate: .noise of the SOFT state (park 0, fs_r 0, fs_c 0, fs_m 1),
-          the rms from 1 Hz to 1 GHz of the charge on x that S3's opening freezes, referred to
-          out: Q_X / C_f = (C_el / C_f) v(x, el_i) + v(x, out), summed by two bench-side VCVS.
-          ngspice's devices are silent in a transient, so this is an estimate from .noise.
+  noise   the sampled-noise estimate: the rms from 1 Hz to 1 GHz of the charge on x that S3's
+          opening freezes, referred to out: Q_X / C_f = (C_el / C_f) v(x, el_i) + v(x, out),
+          summed by two bench-side VCVS. .noise of the SOFT state (park 0, fs_r 0, fs_c 0,
+          fs_m 1) gives SOFT's own part; .noise of the RELEASE state (fs_c 1) the charge frozen
+          when S2 opens, which SOFT bleeds away as exp(-T_soft / tau_x), with tau_x the charge's
+          relaxation time in SOFT (Q_X per current injected into x at 10 Hz, bench probe) and
+          T_soft from the transient. ngspice's devices are silent in a transient, so this is an
+          estimate from .noise.
   tran    the sequencer in d_cosim wakes the channel: pd falls at T_PD after a settled
           power-down; a 100 uV tissue step at T_STEP proves it woke (design review R6)
 
@@ -17,7 +21,8 @@ then benches/measure/wake.py's definition:
   wakeup_us = max(fs_m's fall, out's last exit from V_DC +- 5 mV) - pd's fall.
 
 Prints wakeup_vdc_v, wakeup_gmin_shift_mv, wakeup_gain_1k, wakeup_tau_m_us (R_m C_f, from the
-SOFT state's .op), wakeup_noise_est_mvrms, wakeup_us, wakeup_residual_mv, wakeup_step_gain_db
+SOFT state's .op), wakeup_soft_us, wakeup_tau_x_us, wakeup_noise_soft_mvrms,
+wakeup_noise_release_mvrms, wakeup_noise_est_mvrms, wakeup_us, wakeup_residual_mv, wakeup_step_gain_db
 and wakeup_residual_3sigma_mv (= |residual| + 3 x the noise estimate: the worst of most real
 wake-ups). Exits non-zero, printing no figure, when a run fails or a figure can't be found.
 """
@@ -36,7 +41,7 @@ T_PD = 60e-6       # pd's fall: 60 us of settled power-down first (the electrode
 T_STEP = 400e-6    # tissue step, after the wake-up window
 T_END = 480e-6
 STEP = 100e-6
-SOFT_OP_BAND = 20e-3   # the SOFT state's out may sit this far from V_DC (R_f and R_m in parallel)
+OP_BAND = 20e-3   # out in the SOFT and RELEASE operating points may sit this far from V_DC
 
 ROOT = Path.cwd()
 ERRORS = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|Timestep too small|"
@@ -79,6 +84,15 @@ def value(log, name, run):
     return number
 
 
+def frozen_mvrms(soft_mv, release_mv, t_soft, tau_x):
+    """The charge frozen when S3 opens: SOFT's own noise, and what is left after SOFT of the charge
+    frozen when S2 opened, decayed over SOFT's length with the charge's relaxation time."""
+    if min(soft_mv, release_mv) < 0 or not (t_soft >= 0 and tau_x > 0) \
+            or not math.isfinite(soft_mv + release_mv + t_soft + tau_x):
+        raise BenchError("frozen-charge inputs are not finite, non-negative figures")
+    return math.hypot(soft_mv, release_mv * math.exp(-t_soft / tau_x))
+
+
 def residual_3sigma(residual_mv, noise_mvrms):
     """The worst of most wake-ups: the fixed residual plus three sigma of the sampled noise."""
     if noise_mvrms < 0 or not math.isfinite(noise_mvrms + residual_mv):
@@ -116,7 +130,7 @@ print cap_f cap_el
     if not (0 < cap_f < cap_el):
         raise BenchError(f"wakeup_op: C_f = {cap_f:g} F and C_el = {cap_el:g} F make no amplifier")
 
-    log = ngspice(folder, "wakeup_noise", deck("wakeup: frozen charge, SOFT state", f"""
+    log = ngspice(folder, "wakeup_noise", deck("wakeup: frozen charge, SOFT and RELEASE states", f"""
 ven en_d 0 {{vdd}}
 ren en_d en 1k
 vpark park_d 0 0
@@ -128,30 +142,51 @@ rfsc fs_c_d fs_c 1k
 vfsm fs_m_d 0 {{vdd}}
 rfsm fs_m_d fs_m 1k
 vsig tissue vref dc 0 ac 1
-* Q_X / C_f, summed on the bench side
+* Q_X / C_f, summed on the bench side, and a probe that injects charge into x
 eqel qel 0 el el_i {cap_el / cap_f:.6g}
 eqx qx qel el out 1
+iqx 0 el dc 0 ac 0
 .control
-* the SOFT state's operating point needs more than the default 100 Newton steps at tt: without
-* them it fell back to a transient operating point 0.48 V off V_DC
-option itl1=1000
+* these operating points need more than the default 100 Newton steps: with 100 the SOFT state's
+* at tt and the RELEASE state's at ss_cold fell back to transient ones 0.13-0.48 V off V_DC
+option itl1=3000
 op
-print v(out)
+let out_soft = v(out)
+print out_soft
 let gds_a = @m.xdut.xsettle.xms3a.msky130_fd_pr__pfet_01v8_lvt[gds]
 let gds_b = @m.xdut.xsettle.xms3b.msky130_fd_pr__pfet_01v8_lvt[gds]
 let rm_ohm = (1 / gds_a) + (1 / gds_b)
 print gds_a gds_b rm_ohm
 noise v(qx) vsig dec 20 1 1g
 setplot noise2
-let qx_rms = onoise_total
-print qx_rms
+let qx_soft = onoise_total
+print qx_soft
+* relaxation time of the charge on x in SOFT: Q_X per injected current at 10 Hz
+alter @vsig[acmag] = 0
+alter @iqx[acmag] = 1
+ac lin 1 10 10
+let tau_x = mag(v(qx)) * {cap_f:.6g}
+print tau_x
+* RELEASE: the charge that SOFT must bleed away
+alter @iqx[acmag] = 0
+alter @vsig[acmag] = 1
+alter @vfsc[dc] = {vdd:.6g}
+op
+let out_release = v(out)
+print out_release
+noise v(qx) vsig dec 20 1 1g
+let qx_release = onoise_total
+print qx_release
 .endc"""))
-    noise_mv = value(log, "qx_rms", "wakeup_noise") * 1e3
-    soft_out = value(log, "v(out)", "wakeup_noise")
-    if abs(soft_out - vdc) > SOFT_OP_BAND:
-        raise BenchError(f"wakeup_noise: out = {soft_out:.4g} V in the SOFT state's operating point, "
-                         f"{(soft_out - vdc) * 1e3:.3g} mV from V_DC: a false operating point")
+    soft_mv = value(log, "qx_soft", "wakeup_noise") * 1e3
+    release_mv = value(log, "qx_release", "wakeup_noise") * 1e3
+    tau_x = value(log, "tau_x", "wakeup_noise")
     tau_m_us = value(log, "rm_ohm", "wakeup_noise") * cap_f * 1e6
+    for state in ("soft", "release"):
+        out = value(log, f"out_{state}", "wakeup_noise")
+        if abs(out - vdc) > OP_BAND:
+            raise BenchError(f"wakeup_noise: out = {out:.4g} V in the {state.upper()} state's operating point, "
+                             f"{(out - vdc) * 1e3:.3g} mV from V_DC: a false operating point")
 
     seq = (ROOT / "benches/seq.inc").read_text().replace("$ROOT", str(ROOT))
     ngspice(folder, "wakeup_tran", deck("wakeup: sequencer in d_cosim wakes the channel", seq + f"""
@@ -166,12 +201,20 @@ wrdata wakeup.dat v(pd) v(park) v(fs_r) v(fs_c) v(fs_m) v(out)
 .endc"""))
     names, data = wrtable.read_time(folder / "wakeup.dat")
     col = lambda name: wrtable.column(names, data, name, folder / "wakeup.dat")  # noqa: E731
-    wake_us, residual_mv, step_db = wake.wake(data[:, 0], col("v(pd)"), col("v(fs_m)"), col("v(out)"), vdc, vdd,
+    t = data[:, 0]
+    wake_us, residual_mv, step_db = wake.wake(t, col("v(pd)"), col("v(fs_m)"), col("v(out)"), vdc, vdd,
                                                T_STEP, STEP, 20e-6, (20e-6, 60e-6))
+    t_soft = (wake.last_fall(t, col("v(fs_m)"), vdd / 2, t[0], T_STEP, "fs_m")
+              - wake.last_fall(t, col("v(fs_c)"), vdd / 2, t[0], T_STEP, "fs_c"))
+    noise_mv = frozen_mvrms(soft_mv, release_mv, t_soft, tau_x)
     print(f"wakeup_vdc_v = {vdc:.6g}")
     print(f"wakeup_gmin_shift_mv = {gmin_shift:.4g}")
     print(f"wakeup_gain_1k = {gain:.5g}")
     print(f"wakeup_tau_m_us = {tau_m_us:.4g}")
+    print(f"wakeup_soft_us = {t_soft * 1e6:.4g}")
+    print(f"wakeup_tau_x_us = {tau_x * 1e6:.4g}")
+    print(f"wakeup_noise_soft_mvrms = {soft_mv:.4g}")
+    print(f"wakeup_noise_release_mvrms = {release_mv:.4g}")
     print(f"wakeup_noise_est_mvrms = {noise_mv:.4g}")
     print(f"wakeup_residual_mv = {residual_mv:.4g}")
     print(f"wakeup_step_gain_db = {step_db:.4g}")

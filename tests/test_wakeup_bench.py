@@ -1,4 +1,5 @@
 """The wake-up bench's own arithmetic and its output parsing (benches/wakeup.py)."""
+import math
 import sys
 from pathlib import Path
 
@@ -31,3 +32,28 @@ def test_value_reads_the_last_print():
 def test_value_missing_or_garbled_fails(log):
     with pytest.raises(wakeup.BenchError):
         wakeup.value(log, "vdc_a", "op")
+
+
+def test_frozen_known_answers():
+    # SOFT bleeds the RELEASE charge away: after 56 us with tau_x = 10 us, e^-5.6 of 2.3 mV is left
+    assert wakeup.frozen_mvrms(0.7, 2.3, 56e-6, 10e-6) == pytest.approx(math.hypot(0.7, 2.3 * math.exp(-5.6)))
+    # one relaxation time against two: a factor of 2 in T_soft or tau_x shows
+    assert wakeup.frozen_mvrms(0.0, 2.0, 10e-6, 10e-6) == pytest.approx(2.0 / math.e)
+    assert wakeup.frozen_mvrms(0.0, 2.0, 20e-6, 10e-6) == pytest.approx(2.0 / math.e ** 2)
+    # no SOFT state, or a charge that never relaxes, keeps all of it
+    assert wakeup.frozen_mvrms(0.3, 2.0, 0.0, 10e-6) == pytest.approx(math.hypot(0.3, 2.0))
+    assert wakeup.frozen_mvrms(0.05, 2.3, 56e-6, 15e-3) == pytest.approx(math.hypot(0.05, 2.3), rel=1e-2)
+
+
+def test_frozen_parts_are_not_swapped():
+    # the SOFT part is kept whole, the RELEASE part decays
+    assert wakeup.frozen_mvrms(2.0, 0.1, 56e-6, 10e-6) == pytest.approx(2.0, rel=1e-4)
+    assert wakeup.frozen_mvrms(0.1, 2.0, 56e-6, 10e-6) == pytest.approx(0.1, rel=1e-2)
+
+
+@pytest.mark.parametrize("args", [(-0.1, 2.0, 56e-6, 10e-6), (0.7, float("nan"), 56e-6, 10e-6),
+                                  (0.7, 2.0, -1e-6, 10e-6), (0.7, 2.0, 56e-6, 0.0),
+                                  (0.7, 2.0, 56e-6, float("inf"))])
+def test_frozen_rejects_garbage(args):
+    with pytest.raises(wakeup.BenchError):
+        wakeup.frozen_mvrms(*args)
