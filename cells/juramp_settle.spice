@@ -1,50 +1,46 @@
 * juramp_settle
 .subckt juramp_settle vdd vss park fs_r fs_c fs_m out x s vi vref vbp
 
-* control inverters: L = 0.5 um, not minimum: in power-down each holds a device off across the
-* full supply, and 0.84/0.15 pfets leaked ~18 nA each at ff_hot (three of them were most of ipd)
+* control inverters
+* L = 0.5 um, not minimum: in power-down each holds a device off across the full supply, and
+* 0.84/0.15 pfets leaked ~18 nA each at ff_hot
 xmi1 park_b park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmi2 park_b park vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmi3 fs_r_b fs_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmi4 fs_r_b fs_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmi5 fs_c_b fs_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmi6 fs_c_b fs_c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-*
-* ---- S1: R_fs in series with a T-switch, out to s ----
-* R_fs = 4 x res_high_po 0.35 x 117 um in series = 470 kohm (325 ohm/sq): R_fs * C_I = 7.0 us at
-* typical; res and cap move together at the corners (x0.76 .. x1.28), so 5.3 .. 9.0 us, inside
-* 4 .. 10 us (design review R5). Kit poly, never xhigh.
+
+* S1: R_fs and a T-switch, out to s
+* 470 kohm of res_high_po sets R_fs C_I near 7 us; res and cap move together at the corners
 xr1 out r1 vss sky130_fd_pr__res_high_po w=0.35 l=117
 xr2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=117
 xr3 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=117
 xr4 r3 rfs vss sky130_fd_pr__res_high_po w=0.35 l=117
-* outer transmission gate, minimum size: its ~5 kohm is 1 % of R_fs
+* outer transmission gate
 xms1n rfs fs_r m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xms1p rfs fs_r_b m1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* s-side device: lvt PMOS, well on m1; on at V_SG ~0.9 V (~15 kohm); its charge lands on C_I
-* (15 pF), where 0.3 fC is 20 uV
+* s-side device, well on m1; its charge lands on the 15 pF of C_I
 xms1s m1 fs_r_b s m1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* middle node to vref while S1 is off (NMOS: it only holds vref, no current)
+* middle node to vref while S1 is off, so every junction on s sits at zero bias
 xms1c m1 fs_r_b vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-*
-* ---- S2: T-switch, out to x ----
+
+* S2: T-switch, out to x
 xms2n out fs_c m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xms2p out fs_c_b m2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* x-side device: lvt PMOS 0.84/0.35 (two fingers), well on m2; its ~30 kohm on resistance (ss_cold)
-* adds to the electrode's 5 kohm, isolating the 78.5 pF from the follower (R8). Twice the kit's
-* narrowest lvt pfet, so that a half-size dummy can exist:
+* x-side device, well on m2; its on resistance adds to the electrode's 5 kohm and isolates the
+* 78.5 pF from the follower; twice the narrowest lvt pfet, so that a half-size dummy can exist
 xms2s m2 fs_c_b x m2 sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-* half-size dummy: source and drain on x, gate on fs_c (the complement), well on m2 like the switch's,
-* so its junctions on x sit at x - vref (R2); when the switch opens it takes back about half of the
-* switch's channel charge (residual at out -0.57 -> ~-0.1 mV at tt)
+* half-size dummy on the complement takes back about half of the switch's channel charge
 xms2d x fs_c x m2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xms2c m2 fs_c_b vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-*
-* ---- P1, P2: park out and vi at vref ----
+
+* P1, P2: park out and vi at vref
 xmp1n out park vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp1p out park_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp2n vi park vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp2p vi park_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * S3: R_m across C_f, out to x
 * two lvt PMOS in series, in weak inversion at the replica's V_SG, so R_m is U_T over the
 * replica's current per finger, whatever the threshold; well on vref keeps the x-side junction
@@ -80,7 +76,6 @@ cw_rfs rfs vss 2f
 cw_pb park_b vss 3f
 cw_rb fs_r_b vss 3f
 cw_cb fs_c_b vss 3f
-
 cw_m3 m3 vss 1f
 cw_gm gm vss 2f
 cw_g g vss 3f
