@@ -22,19 +22,19 @@ move the output level.
  tissue (vref + v_sig)        electrode (bench)                 ┌──── C_f (MIM) ───┐
    o──── 5 kΩ ──── 78.5 pF ──────────── el ──┬── X ─────────────┤                  │
                                              │             ┌────┴─ R_f (pseudo) ───┤
-                                             │   ┌──────┐  │                        │
-                                             └──-┤ A1   ├──┴── out ──┬── 2 pF (bench)
-                                           vi ──+┤ OTA  │            │
-                                             │   └──────┘            │
-                          ┌──── C_I (MIM) ───┤                       │
-                          │   ┌──────┐       │                       │
-                     S ───┴──-┤ A2   ├───────┘ vi                    │
-                     │  vref─+┤opamp │                               │
-                     └── R_eq (pseudo) ──────────────────────────────┘
- S1: out–S via R_fs (fs_r)   S2: out–X (fs_c)   P1: out–vref, P2: vi–vref (park)
+                                             │   ┌──────┐  │  ┌── S3: R_m (SOFT) ──┤
+                                             └──-┤ A1   ├──┴──┴── out ──┬── 2 pF (bench)
+                                           vi ──+┤ OTA  │               │
+                                             │   └──────┘               │
+                          ┌──── C_I (MIM) ───┤                          │
+                          │   ┌──────┐       │                          │
+                     S ───┴──-┤ A2   ├───────┘ vi                       │
+                     │  vref─+┤opamp │                                  │
+                     └── R_eq (pseudo) ─────────────────────────────────┘
+ S1: out–S via R_fs (fs_r)   S2: out–X (fs_c)   S3: out–X via R_m (fs_m)   P1: out–vref, P2: vi–vref (park)
 
- juramp_seq (clk 1 MHz, rst_n, pd, fs_count) → en, park, fs_r, fs_c, ready:
- OFF → BIAS (12 cycles) → SETTLE (fs_count) → RELEASE (16) → RECORD
+ juramp_seq (clk 1 MHz, rst_n, pd, fs_count) → en, park, fs_r, fs_c, fs_m, ready:
+ OFF → BIAS (8 cycles) → SETTLE (fs_count) → RELEASE (4) → SOFT (56) → RECORD
 ```
 
 | file | block |

@@ -132,6 +132,76 @@ The pseudo-resistors' wells move to their middle nodes, with the kit's well diod
 
 The SOFT state and its switch S3 join the wake-up.
 
+S3 is two lvt PMOS 1/4 in series from out to x, with their well on vref. In SOFT their gate takes
+the V_SG of a diode-connected replica of 30 such fingers, whose source and well are also on vref
+and which carries about 0.19 uA copied from vbp (a 3/15 standard pfet, turned round by an NMOS
+mirror). Both sit in weak inversion, so R_m is set by U_T over the replica's current per finger
+and not by the threshold. In RECORD a pull-up holds the gate at vdd. The kit's n-well diode
+(ps2nw) is drawn on S1's and S2's middle nodes and on S3's well, at estimated areas.
+
+The sequencer is OFF, BIAS (8 cycles), SETTLE (fs_count), RELEASE (4), SOFT (56), RECORD, with
+fs_m falling at the end of SOFT. The benches use fs_count = 80, so the design wake-up is
+2.5 + 8 + 80 + 4 + 56 = 150.5 us.
+
+| figure (schematic) | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| tau_m = R_m C_f (us) | 8.40 | 10.22 | 7.26 | signoff sim wakeup (wakeup_tau_m_us) |
+| relaxation of the charge on x in SOFT, tau_x (us) | 10.6 | 12.6 | 10.3 | signoff sim wakeup |
+| frozen-charge estimate (mVrms) | 0.738 | 0.647 | 0.980 | signoff sim wakeup |
+| residual (mV) | -0.38 | -0.27 | -0.49 | signoff sim wakeup |
+| wakeup_noise, residual + 3 sigma (mV) | 2.60 | 2.21 | 3.43 | signoff sim wakeup |
+| wakeup_us | 150.51 | 150.51 | 150.51 | signoff sim wakeup |
+| pm_soft (deg) | 73.8 | 76.9 | 71.9 | signoff sim stab |
+| idd (uA), ipd (nA) | 11.46, 3.31 | 11.43, 3.07 | 11.43, 3.81 | signoff sim power |
+
+The wake-up's residual, tau_x, pm_soft and the frozen-charge estimate depend on A1's follower
+bandwidth (the SOFT loop's envelope is set by A1's GBW over the noise gain), and so does the
+choice of fs_count and the SOFT length. They were tuned on today's A1 and must be rerun with the
+current-mirror OTA.
+
+**R_m tuned outside signoff read three times low.** A deck run by hand without the run's
+.spiceinit (ngspice's HSPICE mode, ngbehavior=hsa) gave R_m = 11.9 Mohm at tt, but the same
+cell in the wakeup bench gave 35 Mohm: without that mode the 30-finger replica's threshold read
+0.481 V against 0.411 V for the one-finger switch. Fix: every figure above comes from signoff
+sim, and the standalone deck was tuned with the run's .spiceinit.
+
+**R_m did not track with the replica at L = 2 um.** With S3 and the replica at L = 2 um, tau_m read
+24.6 / 32.4 / 18.4 us at tt / ss_cold / ff_hot (a standalone deck with the run's header and
+.spiceinit). The diode's V_DS follows its threshold (0.09 V at ff_hot, 0.40 V at ss_cold), so its
+drain-induced shift moved the current that sets V_SG. L = 4 um gave 24.1 / 30.1 / 19.6 us, and
+three times the replica current 9.3 / 11.1 / 8.0 us; a 3/15 source then centred it at 8.3 / 9.9 /
+7.2 us (8.40 / 10.22 / 7.26 us in the wakeup bench).
+
+**The combined models have no n-well diode.** sky130_fd_pr__model__parasitic__diode_ps2nw exists
+only in the kit's ngspice tree, and signoff's netlister turns every sky130_fd_pr__ instance into a
+subcircuit call and drops an .include inside a cell. Fix: cells/ps2nw_diode.spice wraps the kit's
+model as the combined models wrap their diodes, and `[spice] include` reads it. Its capacitance
+multipliers stay at 1, because they live in the kit's ngspice corner files; the leakage does not
+depend on them.
+
+**The SOFT state's operating point fell back to a transient one.** Once the bench-side VCVS that
+sum Q_X/C_f were added, the .op of the SOFT state at tt ended by the transient fallback with out at
+0.42 V, and the RELEASE state's at ss_cold at 0.72 V (the tera-ohm servo nodes). Fix: itl1 = 3000
+in the noise deck (itl1 = 1000 still failed RELEASE at ss_cold), and the bench refuses either
+operating point if out is more than 20 mV from V_DC.
+
+**The SOFT-state estimate alone missed the planted fault.** With S3 gated by fs_c, S2 and S3 open
+together, yet the SOFT state's .noise read 0.06 mVrms, since x is then already isolated in SOFT and
+holds the charge frozen when S2 opened. Fix: the bench adds the RELEASE state's frozen charge
+(2.29 / 1.65 / 3.55 mVrms), decayed over SOFT's measured length by exp(-T_soft / tau_x), with
+tau_x from an .ac probe current into x. The fault then reads 7.1 mV at tt and 11.7 mV at ff_hot
+(signoff sim wakeup on a patched copy); at ss_cold its SOFT operating point, with x floating, falls
+back to a transient one, so the bench gives no figure there.
+
+**fs_count re-derived at ss_cold.** With BIAS = 8, RELEASE = 4 and SOFT = 56, fs_count = 64 left a
+residual of -1.73 mV at ss_cold (3.67 mV with the noise), 80 left -0.27 mV and 100 +0.44 mV
+(signoff sim wakeup at ss_cold). 80 is used. At ss_cold vbp is within 1 mV of its final value 5.3 us
+after en rises and vcn within 1 mV at 6.0 us (the wakeup transient with both lines saved), so
+BIAS = 8 leaves 2 us.
+
+**An ngspice expression on device vectors read wrong.** `let r = 1 / @m...[gds] + 1 / @m...[gds]`
+gave 35.5 Mohm where the two terms sum to 11.9 Mohm. Fix: each term in its own `let`.
+
 ## Second cut: layout of the main amplifier (issue 6)
 
 A1 is drawn by layout/juramp_ota.py.
