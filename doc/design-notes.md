@@ -199,9 +199,6 @@ residual of -1.73 mV at ss_cold (3.67 mV with the noise), 80 left -0.27 mV and 1
 after en rises and vcn within 1 mV at 6.0 us (the wakeup transient with both lines saved), so
 BIAS = 8 leaves 2 us.
 
-**An ngspice expression on device vectors read wrong.** `let r = 1 / @m...[gds] + 1 / @m...[gds]`
-gave 35.5 Mohm where the two terms sum to 11.9 Mohm. Fix: each term in its own `let`.
-
 ## Second cut: layout of the main amplifier (issue 6)
 
 A1 is drawn by layout/juramp_ota.py.
