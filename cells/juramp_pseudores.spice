@@ -1,19 +1,25 @@
-* juramp_pseudores: pseudo-resistor of two diode-connected standard-Vt PMOS in series, back to back.
-*
-* a: the high-impedance side (the integrator's summing node S, or the amplifier input X).
-* b: always the channel output out. Both n-wells sit on b, so the wells' leakage to the substrate
-*    (which the MOS model leaves out) is fed by the main amplifier and never flows through the
-*    resistance; the p+ diffusions on a sit in a well at out, i.e. at almost zero bias.
-*
-* Each device has its gate on its outer terminal and its source on the shared middle node m: for
-* either polarity one of them conducts as a forward diode and the other sets the current at
-* V_GS = 0 (subthreshold), which is what makes the tera-ohm resistance.
-* Standard Vt, not lvt: an lvt pair of 1/1 um measures 59 Mohm at ff_hot (design review R11).
-* W/L = 1/1: a .op of this pair with 10 mV across it gave 33 Tohm at tt, 0.34 Tohm at ff 70 C
-* 1.9 V and 590 Tohm at ss 0 C 1.7 V; the servo needs >= 8 Gohm at ff_hot (f_low <= 150 Hz).
-.subckt juramp_pseudores a b
-xm1 a a m b sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm2 b b m b sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* estimated wire load of the short middle strap
-cw_m m b 1f
+* juramp_pseudores: two diode-connected standard-Vt PMOS back to back, a to b
+
+.subckt juramp_pseudores a b vss
+
+* element
+* at V_GS = 0 the drain junctions conduct, not the channel, so the drains set the resistance.
+* each drain carries a comb of four 0.15 x 3.6 um p+ fingers; a and b fingers interleave at
+* 0.42 um pitch in one shared well on m
+xm1 a a m m sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=2.45 as=0.29 pd=32.58 ps=2.58
+xm2 b b m m sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=2.45 as=0.29 pd=32.58 ps=2.58
+
+* shared well to substrate, 3.6 x 6.0 um
+* bsim4 leaves the well diode out, and its leakage sets b - a. the kit's pd2nw subcircuit
+* resolves no current below ~1 uA in ngspice (its series resistance), so its junction is
+* placed here without it: the kit's nwell diode parameters, as in its ps2nw_noresistor
+dw vss m well_diode area=21.6 pj=19.2
+.model well_diode d level=3 tlevc=1 area=1e12
++ cj={sw_nw_pw_cj*1e-12} mj=0.4509 pb=0.5348 cjsw={5.822e-10*1e-6*sw_func_nw_pw_cj} mjsw=0.2433
++ php=0.5348 cta=0.00165 ctp=0.0008 tpb=0.0022563 tphp=0.00165
++ js=4.21e-18 jsw=4.94e-18 n=1.0791 rs=0 ik={2.08e-9/1e-12} bv=16.848 ibv=0.00106
++ eg=1.17 xti=5.2 tref=30 gap1=0.000473 gap2=1110
+
+* estimated wire loads
+cw_m m vss 0.5f
 .ends juramp_pseudores
