@@ -1,19 +1,63 @@
 * offset: output DC level against the integrator reference, recording state (one mismatch sample
-* a run). Also prints the drop across R_eq, out - S (design review R2), and how far out moves when
-* gmin drops tenfold below the configured value, from 1e-17 to 1e-18 S (R1).
+* a run). Also prints the drop across R_eq, out - S (design review R2), how far out moves when
+* gmin drops tenfold below the configured value, from 1e-17 to 1e-18 S (R1), and out's shift for
+* 1 fA injected into S and into X (datasheet figures; the kit's MOS models have no gate leakage).
 .include ../cells/juramp_channel.spice
-.include rig.inc
-.include ctl_record.inc
+
+* bench rig as in rig.inc, with the simulator's ground moved to the reference source
+* out, S, X and the pseudo-resistors' wells then sit within millivolts of 0 V, where ngspice's
+* vntol and not its reltol bounds the error: at ss_cold they carry attoamperes, and with the
+* ground on vss the .op stopped within ~1 mV of the answer or fell back to its transient op
+vsupp vdd 0 {vdd/2}
+vsupn 0 sub {vdd/2}
+rref 0 vref 1k
+cref vref sub 100p
+vmref vref vref_dut 0
+rspread tissue el_i 5k
+cel el_i el 78.5p
+cload out sub 2p
+iref ibias sub 0.5u
+xdut vdd sub vref_dut ibias el out en park fs_r fs_c juramp_channel
 vsig tissue vref dc 0
+
+* control pins at the sequencer's RECORD levels through 1 kohm, as ctl_record.inc, from vss
+ven en_d sub {vdd}
+ren en_d en 1k
+vpark park_d sub 0
+rpark park_d park 1k
+vfsr fs_r_d sub 0
+rfsr fs_r_d fs_r 1k
+vfsc fs_c_d sub 0
+rfsc fs_c_d fs_c 1k
+
+* leakage injected into S and into X, off for the offset itself
+iinj_s 0 xdut.s dc 0
+iinj_x 0 el dc 0
+
 .control
+option reltol=1e-4 abstol=1e-18 vntol=1e-9
 op
 let offset_mv = (v(out) - v(vref_dut)) * 1000
 let drop_mv = (v(out) - v(xdut.s)) * 1000
 let out_a = v(out)
 print offset_mv drop_mv
+
+* design review R1
 option gmin=1e-18
 op
 let gmin_shift_mv = (v(out) - op1.out_a) * 1000
 print gmin_shift_mv
+
+* out's shift for 1 fA into S, then into X
+option gmin=1e-17
+alter iinj_s dc=1e-15
+op
+let shift_s_mv_per_fa = (v(out) - op1.out_a) * 1000
+print shift_s_mv_per_fa
+alter iinj_s dc=0
+alter iinj_x dc=1e-15
+op
+let shift_x_mv_per_fa = (v(out) - op1.out_a) * 1000
+print shift_x_mv_per_fa
 .endc
 .end

@@ -4,16 +4,16 @@
 
 * element
 * at V_GS = 0 the drain junctions conduct, not the channel, so the drains set the resistance.
-* each drain carries a comb of four 0.15 x 3.6 um p+ fingers; a and b fingers interleave at
+* each drain carries a comb of four 0.15 x 7.2 um p+ fingers; a and b fingers interleave at
 * 0.42 um pitch in one shared well on m
-xm1 a a m m sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=2.45 as=0.29 pd=32.58 ps=2.58
-xm2 b b m m sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=2.45 as=0.29 pd=32.58 ps=2.58
+xm1 a a m m sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=4.44 as=0.12 pd=60.22 ps=1.42
+xm2 b b m m sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=4.44 as=0.12 pd=60.22 ps=1.42
 
-* shared well to substrate, 3.6 x 6.0 um
+* shared well to substrate, 3.6 x 9.6 um
 * bsim4 leaves the well diode out, and its leakage sets b - a. the kit's pd2nw subcircuit
 * resolves no current below ~1 uA in ngspice (its series resistance), so its junction is
 * placed here without it: the kit's nwell diode parameters, as in its ps2nw_noresistor
-dw vss m well_diode area=21.6 pj=19.2
+dw vss m well_diode area=34.6 pj=26.4
 .model well_diode d level=3 tlevc=1 area=1e12
 + cj={sw_nw_pw_cj*1e-12} mj=0.4509 pb=0.5348 cjsw={5.822e-10*1e-6*sw_func_nw_pw_cj} mjsw=0.2433
 + php=0.5348 cta=0.00165 ctp=0.0008 tpb=0.0022563 tphp=0.00165
