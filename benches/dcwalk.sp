@@ -5,7 +5,8 @@
 * figure by at most 0.16 mV for any f_low. Windows of whole periods leave out the
 * offset that the amplifier's own distortion gives within a period, which is the thd row's, and
 * keep the walk that leakage rectified by the pseudo-resistors integrates. The tone's amplitude
-* at the tissue source is 0.3 V over the gain that an .ac finds at 1 kHz.
+* at the tissue source is first 0.3 V over the gain that an .ac finds at 1 kHz, then rescaled by
+* the output amplitude that a 3 ms run gives, since the amplifier compresses at that swing.
 .include ../cells/juramp_channel.spice
 .include rig.inc
 .include ctl_record.inc
@@ -17,7 +18,14 @@ let out_op = v(out)
 
 * tone sized from the gain at 1 kHz
 ac lin 1 1k 1k
-let amp = 0.3 / mag(v(out))
+let amp_ac = 0.3 / mag(v(out))
+alter @vsig[sin] = [ 0 $&amp_ac 1k ]
+
+* rescaled from the output amplitude over 2-3 ms
+tran 10u 3m 0 10u
+meas tran pre_max max v(out) from=2m to=3m
+meas tran pre_min min v(out) from=2m to=3m
+let amp = ac1.amp_ac * 0.6 / (pre_max - pre_min)
 echo "tone_v = $&amp"
 alter @vsig[sin] = [ 0 $&amp 1k ]
 
