@@ -13,9 +13,9 @@ xm1 a a m m sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=1.17 as=0.12 pd=16.02 ps=
 xm2 b b m m sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=4.05 as=0.12 pd=55.0 ps=1.42
 
 * shared well to substrate, 3.6 x 7.8 um
-* bsim4 leaves the well diode out. the kit's pd2nw subcircuit resolves no current below ~1 uA in
-* ngspice (its series resistance), so its junction is placed here without it: the kit's nwell
-* diode parameters, as in its ps2nw_noresistor
+* bsim4 leaves the well diode out. the kit's pd2nw subcircuit returns its current in ~2 uA steps
+* in ngspice, so the same junction is placed without its series resistance, as the kit's own
+* ps2nw_noresistor
 dw vss m well_diode area=28 pj=22.8
 .model well_diode d level=3 tlevc=1 area=1e12
 + cj={sw_nw_pw_cj*1e-12} mj=0.4509 pb=0.5348 cjsw={5.822e-10*1e-6*sw_func_nw_pw_cj} mjsw=0.2433
