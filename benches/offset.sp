@@ -1,7 +1,7 @@
 * offset: output DC level against the integrator reference, recording state (one mismatch sample
 * a run). Also prints the drop across R_eq, out - S (design review R2), how far out moves when
-* gmin drops tenfold below the configured value, from 1e-17 to 1e-18 S (R1), and out's shift for
-* 1 fA injected into S and into X (datasheet figures; the kit's MOS models have no gate leakage).
+* gmin drops tenfold below the configured value, from 1e-17 to 1e-18 S (R1), and out's shift per
+* fA injected into S and into X (datasheet figures; the kit's MOS models have no gate leakage).
 .include ../cells/juramp_channel.spice
 
 * bench rig as in rig.inc, with the simulator's ground moved to the reference source
@@ -48,16 +48,17 @@ op
 let gmin_shift_mv = (v(out) - op1.out_a) * 1000
 print gmin_shift_mv
 
-* out's shift for 1 fA into S, then into X
+* out's shift per fA, from 0.1 fA into S, then into X
+* a full 1 fA moves out by ~0.35 V at ss_cold, where the .op then falls back to its transient op
 option gmin=1e-17
-alter iinj_s dc=1e-15
+alter iinj_s dc=1e-16
 op
-let shift_s_mv_per_fa = (v(out) - op1.out_a) * 1000
+let shift_s_mv_per_fa = (v(out) - op1.out_a) * 1e4
 print shift_s_mv_per_fa
 alter iinj_s dc=0
-alter iinj_x dc=1e-15
+alter iinj_x dc=1e-16
 op
-let shift_x_mv_per_fa = (v(out) - op1.out_a) * 1000
+let shift_x_mv_per_fa = (v(out) - op1.out_a) * 1e4
 print shift_x_mv_per_fa
 .endc
 .end
