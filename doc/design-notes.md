@@ -126,7 +126,72 @@ The plan's current-mirror OTA replaces the single-stage form.
 
 ## Second cut: the pseudo-resistor and the servo (issue 6)
 
-The pseudo-resistors' wells move to their middle nodes, with the kit's well diodes drawn in.
+Both pseudo-resistors have their wells on the middle node m, one well shared by the two devices,
+with the kit's nwell-to-substrate diode drawn in at the well's estimated area (28 um^2, 22.8 um
+perimeter). The element conducts through its drain junctions, so each drain is a comb of 0.15 um
+p+ fingers: two of 3.5 um on the a side (S or X), four of 6.55 um on the b side (out). The cell
+has a vss pin for the well diode. Figures of the final cell (signoff sim pseudores, offset, dcwalk,
+ac, noise, stab at each corner, schematic):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| R at +-10 mV (Gohm) | 5221 | 1.92e5 | 49.9 |
+| I-V symmetry at +-0.3 V | 1.58 | 1.23 | 2.34 |
+| coupling b to a at 1 kHz (fF) | 1.79 | 1.80 | 1.62 |
+| out - S, channel (mV) | 0.178 | 0.419 | 0.747 |
+| gmin shift (mV) | -0.009 | -0.327 | -0.0001 |
+| out per fA into S (mV) | -5.21 | -169 | -0.050 |
+| out per fA into X (mV) | -0.0002 | -0.006 | -0.000002 |
+| dc_walk (mV) | -0.83 | -0.34 | +0.80 |
+| f_low (Hz) | 0.250 | 0.0055 | 30.8 |
+| gain (dB) | 40.35 | 39.35 | 40.92 |
+| noise (uVrms) | 4.26 | 4.38 | 4.84 |
+| pm_servo (deg) | 101.4 | 102.9 | 100.2 |
+
+**The kit's pd2nw subcircuit cannot carry femtoamperes in ngspice.** A 21.6 um^2 well diode
+reversed by 0.6 V read 1.907 uA at tt (2^-19 A, a step of the solver), and behind 1 Gohm a
+reversed diode conducted 0.6 nA (a .op of the diode alone). Its series resistance is scaled to
+almost nothing by the area. Fix: a D element with the kit's nwell diode parameters and rs = 0, as
+the kit's own ps2nw_noresistor, which is not loaded by the combined library. A D line naming that
+model is turned into a subcircuit call by signoff (any name starting sky130_fd_pr__), so the model
+is placed in the cell.
+
+**The element bench fell back to the transient operating point.** Sweeps that began at
+b - a = -0.3 V left the floating well at -0.38 V with 50 pA flowing into it (ss_cold), and a sweep
+stepping b below a stuck with m frozen at -8.8 mV from -50 to -300 mV. Fix: the simulator's ground
+is the held terminal, every sweep starts at b = a and steps outward, and b below a is a second copy
+with b held and a driven (benches/pseudores.sp).
+
+**With the ground on vss the channel's .op did not resolve the well at ss_cold.** out - S read 1.41
+and 1.76 mV from the same deck, the b-side junction fed 2.07e-17 A into m while 2.3e-18 A left
+it, and reltol <= 1e-5 or abstol <= 1e-18 fell back to the transient op (offset bench at ss_cold,
+four-finger symmetric cell). Fix: the offset bench puts the ground on the reference, so out, S, X
+and the wells sit within millivolts of 0 V and vntol bounds their error. The R1 pair then gives the
+same answer for every tolerance tried, and runs with reltol=1e-4 abstol=1e-18 vntol=1e-9. No .op
+fell back at any corner or in 30 tt samples. rig.inc and the wakeup bench still ground vss.
+
+**A 1 fA injection into S at ss_cold fell back to the transient op** (out moved -351 mV). The
+sensitivity is taken from 0.1 fA.
+
+**A tone charges the well to out's peaks.** At tt and ss_cold the well charges through the
+b-side junction at each positive peak of out and discharges only by reverse currents, so the
+a-side junction returns about its saturation current into S all cycle. The walk rate is about
+113 I_s(a) / C_I. Symmetric cells (0.42/0.5 devices) gave dc_walk at tt against the gmin shift at
+ss_cold of -2.89 / -0.30 mV (four 7.2 um fingers a side), -1.64 / -0.57 (four 3.6 um) and
+-0.94 / -1.04 (four 1.8 um). The gmin shift is gmin's own conductance across the well diode
+(8.5e-18 A at 1e-17 S, against 1.5e-18 A of the kit's leakage at 0 C) flowing in through the
+b-side junction, so no symmetric size met both rows. Fix: a small a-side junction for the walk, a
+large b-side junction for the rest drop and the gmin shift, and L = 2 um so that the channels,
+which carry most of the current at +-0.3 V, keep the I-V within x3. L = 4 um made the walk at tt
+worse (-0.98 mV).
+
+**The tone's own high-pass transient read as a walk.** From zero phase the tone leaves an offset
+of about A f_low / f at out that decays with 1 / (2 pi f_low); with windows at 1-3 and 18-20 ms it
+gave +1.25 mV at ff_hot (f_low 19 Hz). A tone starting at its peak moved out by +213 mV at tt, a
+step through the amplifier. Fix: the windows are 40-42 and 58-60 ms (at most 0.16 mV for any
+f_low). The tone is rescaled from a 3 ms run because A1 compresses; out's amplitude still reaches
+only 0.27-0.28 V. dc_walk and the mean's shift against the operating point (dc_shift_mv, -4.2 /
++29 / -9.7 mV) depend on today's A1, whose distortion sets the latter.
 
 ## Second cut: the settle network and the sequencer (issue 6)
 
