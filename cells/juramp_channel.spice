@@ -21,9 +21,9 @@ xa2 vdd vss vref s a2o vbp enb juramp_opamp
 * C_f = 0.70 pF: one cap_mim_m3_1 18.55 x 18.55 um (2 fF/um^2 on w+0.15 by l+0.15);
 * gain C_el/C_f = 78.5/0.70 = 112 (41 dB). Top plate (c0) on x, bottom plate on out.
 xcf el out sky130_fd_pr__cap_mim_m3_1 w=18.55 l=18.55
-* R_f: sets x's DC level; a second instance of the pseudo-resistor, its wells on out
+* R_f: sets x's DC level; a second instance of the pseudo-resistor, its small side on x
 xrf el out vss juramp_pseudores
-* R_eq: the servo's resistance, from out into the summing node s
+* R_eq: the servo's resistance, from out into the summing node s, its small side on s
 xreq s out vss juramp_pseudores
 * C_I = 15.0 pF: 9 units of cap_mim_m3_1 28.7 x 28.7 um (1.665 pF each), repeated, not m=;
 * f_low = (1 + C_el/C_f)/(2 pi R_eq C_I). Top plates on s, bottom plates on the driven vi.
