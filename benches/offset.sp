@@ -17,7 +17,7 @@ rspread tissue el_i 5k
 cel el_i el 78.5p
 cload out sub 2p
 iref ibias sub 0.5u
-xdut vdd sub vref_dut ibias el out en park fs_r fs_c juramp_channel
+xdut vdd sub vref_dut ibias el out en park fs_r fs_c fs_m juramp_channel
 vsig tissue vref dc 0
 
 * control pins at the sequencer's RECORD levels through 1 kohm, as ctl_record.inc, from vss
@@ -29,6 +29,8 @@ vfsr fs_r_d sub 0
 rfsr fs_r_d fs_r 1k
 vfsc fs_c_d sub 0
 rfsc fs_c_d fs_c 1k
+vfsm fs_m_d sub 0
+rfsm fs_m_d fs_m 1k
 
 * leakage injected into S and into X, off for the offset itself
 iinj_s 0 xdut.s dc 0
