@@ -3,8 +3,9 @@
 signoff runs it once a corner from the project's root with SIGNOFF_HEADER (models, corner,
 options), SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR (its run folder). Three ngspice runs:
 
-  op      V_DC: out of the enabled channel, control pins at their RECORD levels; the same .op
-          with gmin ten times lower, 1e-18 S against the configured 1e-17 (design review R1);
+  op      V_DC: out of the enabled channel, control pins at their RECORD levels, with the
+          simulator's ground on the reference (benches/rig_vref.inc) and fine tolerances; the
+          same .op with gmin ten times lower, 1e-18 S against the configured 1e-17 (design review R1);
           |gain| at 1 kHz, recording; C_f and C_el as the models give them at the corner
   noise   the sampled-noise estimate: the rms from 1 Hz to 1 GHz of the charge on x that S3's
           opening freezes, referred to out: Q_X / C_f = (C_el / C_f) v(x, el_i) + v(x, out),
@@ -52,11 +53,11 @@ class BenchError(Exception):
     pass
 
 
-def deck(title, body):
+def deck(title, body, rig="rig.inc"):
     return "\n".join([f"* {title}", f'.include "{os.environ["SIGNOFF_HEADER"]}"',
                       f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
                       f".include {ROOT}/cells/juramp_channel.spice",
-                      f".include {ROOT}/benches/rig.inc", body, ".end", ""])
+                      f".include {ROOT}/benches/{rig}", body, ".end", ""])
 
 
 def ngspice(folder, name, text):
@@ -103,25 +104,29 @@ def residual_3sigma(residual_mv, noise_mvrms):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    record = (ROOT / "benches/ctl_record.inc").read_text()
 
-    log = ngspice(folder, "wakeup_op", deck("wakeup: V_DC of the enabled channel, RECORD levels", record + """
+    # V_DC with the simulator's ground on the reference, as the offset bench, so that the R1 pair
+    # resolves the attoamperes that hold out at ss_cold; V_DC is then taken against vss
+    log = ngspice(folder, "wakeup_op", deck("wakeup: V_DC of the enabled channel, RECORD levels", """
 vsig tissue vref dc 0 ac 1
 .control
+option reltol=1e-4 abstol=1e-18 vntol=1e-9
 op
-let vdc_a = v(out)
+let vdc_a = v(out) - v(sub)
 print vdc_a
 option gmin=1e-18
 op
-let gmin_shift_mv = (v(out) - op1.vdc_a) * 1000
+let gmin_shift_mv = (v(out) - v(sub) - op1.vdc_a) * 1000
 print gmin_shift_mv
+option gmin=1e-17
+op
 ac lin 1 1k 1k
 let gain_1k = mag(v(out))
 print gain_1k
 let cap_f = @c.xdut.xcf.c1[capacitance]
 let cap_el = @cel[capacitance]
 print cap_f cap_el
-.endc"""))
+.endc""", rig="rig_vref.inc"))
     vdc = value(log, "vdc_a", "wakeup_op")
     gmin_shift = value(log, "gmin_shift_mv", "wakeup_op")
     gain = value(log, "gain_1k", "wakeup_op")
