@@ -26,13 +26,11 @@ xms vbp en ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2
 xmcl ibias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * vbp park at vdd in power-down
 xmpu vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* vcn: 0.25 uA (half a unit) into a long NMOS diode, three 0.6/19 in series (W/L = 0.6/57; the
-* kit's longest nfet is 20 um, and its 0.42 um-wide long bin fails BSIM4's parameter check at ss);
-* the main amplifier copies it for its cascode replica's 0.25 uA sink
+* nmos cascode line
+* half a unit into a long diode; the cell's strong inversion sets vcn one cascode V_GS plus the mirror's headroom above vss
 xmpcn vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmncn vcn vcn ncn vss sky130_fd_pr__nfet_01v8 w=0.6 l=19 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmncn2 ncn vcn ncn2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=19 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmncn3 ncn2 vcn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=19 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmncn2 ncn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=19 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmcnd vcn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * estimated wire loads (the lines run to both amplifiers)
 cw_vbp vbp vss 20f
