@@ -18,7 +18,10 @@ xmi1 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.121
 xmi2 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * reference diode: standard pfet W/L = 4/4 at 0.5 uA (|V_GS| ~1.12 V tt, moderate inversion);
 * the unit that every current source copies; long L for matching and output resistance
-xmr vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmra mr1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrb vbp vbp mr1 vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrc mr2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrd vbp vbp mr2 vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * series switch: NMOS, since vbp sits at ~0.7 V where a PMOS would not turn on; V_GS ~1.1 V on;
 * L = 0.5 um: off in power-down with the full supply across it (vbp parked at vdd, ibias clamped)
 xms vbp en ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -10,18 +10,21 @@ xm1 d1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=640 l=1.5 nf=32 ad=185.6 as=1
 xm2 d2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=640 l=1.5 nf=32 ad=185.6 as=185.6 pd=658.56 ps=658.56
 
 * nmos mirror, inp side: sinks from out
-xm3 d1 d1 s3 vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=11.6 as=11.6 pd=42.32 ps=42.32
-xm5 n5 d1 s5 vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=11.6 as=11.6 pd=42.32 ps=42.32
+xm3 d1 d1 s3 vss sky130_fd_pr__nfet_01v8 w=40 l=5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=42.32
+xm5 n5 d1 s5 vss sky130_fd_pr__nfet_01v8 w=40 l=5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=42.32
 xm7 out vcn n5 vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32
 
 * nmos mirror, inn side: feeds the pmos mirror
-xm4 d2 d2 s4 vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=11.6 as=11.6 pd=42.32 ps=42.32
-xm6 dp d2 s6 vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=11.6 as=11.6 pd=42.32 ps=42.32
+xm4 d2 d2 s4 vss sky130_fd_pr__nfet_01v8 w=40 l=5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=42.32
+xm6 n6 d2 s6 vss sky130_fd_pr__nfet_01v8 w=40 l=5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=42.32
+xm11 dp vcn n6 vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32
 
 * pmos mirror: sources into out
-xm8 dp dp s8 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32
+* both sides cascoded, so that the mirrors copy at equal drain voltages
+xm8 n8 dp s8 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32
 xm9 n9 dp s9 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32
-* cascode well on its own source, so that it tracks the replica below
+* cascode wells on their own sources, so that they track the replica below
+xm12 dp vcp n8 n8 sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32
 xm10 out vcp n9 n9 sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32
 
 * pmos cascode bias
@@ -55,11 +58,14 @@ xr9c r9b s9 vss sky130_fd_pr__res_high_po w=0.5 l=48
 cw_tail tail vss 10f
 * n-well to substrate, estimated: the kit's models carry no well diode
 cw_wtail tail vss 300f
+cw_wn8 n8 vss 20f
 cw_wn9 n9 vss 20f
 cw_d1 d1 vss 5f
 cw_d2 d2 vss 5f
 cw_dp dp vss 5f
 cw_n5 n5 vss 3f
+cw_n6 n6 vss 3f
+cw_n8 n8 vss 3f
 cw_n9 n9 vss 3f
 cw_s3 s3 vss 2f
 cw_s4 s4 vss 2f
