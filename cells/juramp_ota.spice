@@ -17,7 +17,7 @@ xm7 out vcn n5 vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=34.3
 * nmos mirror, inn side: feeds the pmos mirror
 xm4 d2 d2 s4 vss sky130_fd_pr__nfet_01v8 w=40 l=5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=42.32
 xm6 n6 d2 s6 vss sky130_fd_pr__nfet_01v8 w=40 l=5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=42.32
-xm11 dp vcn n6 vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32
+xm11 vcp vcn n6 vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32
 
 * pmos mirror: sources into out
 * both sides cascoded, so that the mirrors copy at equal drain voltages
@@ -28,10 +28,8 @@ xm12 dp vcp n8 n8 sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=3
 xm10 out vcp n9 n9 sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32
 
 * pmos cascode bias
-* a narrow long diode at a high current density puts vcp below the cascode's source by the mirror's headroom
-xmb1 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=16 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmb2 vcp vcn nb vss sky130_fd_pr__nfet_01v8 w=0.6 l=19 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmb3 nb vcn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=19 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* the mirror's own current across one unit sets the cascode gates below the mirror gates
+xrc dp vcp vss sky130_fd_pr__res_high_po w=0.5 l=48
 
 * degeneration
 * three res_high_po units per device, one strip size for all six
