@@ -10,6 +10,7 @@ xm1 d1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=640 l=1.5 nf=32 ad=185.6 as=1
 xm2 d2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=640 l=1.5 nf=32 ad=185.6 as=185.6 pd=658.56 ps=658.56
 
 * nmos mirror, inp side: sinks from out
+* weak inversion, degenerated below; 40/5 trades 1/f against the follower's phase margin at ss_cold
 xm3 d1 d1 s3 vss sky130_fd_pr__nfet_01v8 w=40 l=5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=42.32
 xm5 n5 d1 s5 vss sky130_fd_pr__nfet_01v8 w=40 l=5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=42.32
 xm7 out vcn n5 vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32
@@ -23,7 +24,7 @@ xm11 vcp vcn n6 vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=34.
 * both sides cascoded, so that the mirrors copy at equal drain voltages
 xm8 n8 dp s8 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32
 xm9 n9 dp s9 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32
-* cascode wells on their own sources, so that they track the replica below
+* cascode wells on their own sources: no body effect in the 0.55 V left at 1.7 V
 xm12 dp vcp n8 n8 sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32
 xm10 out vcp n9 n9 sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32
 
@@ -32,7 +33,7 @@ xm10 out vcp n9 n9 sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=
 xrc dp vcp vss sky130_fd_pr__res_high_po w=0.5 l=48
 
 * degeneration
-* three res_high_po units per device, one strip size for all six
+* three res_high_po units per device, one strip size everywhere; three is what the swing leaves at 1.7 V
 xr3a s3 r3a vss sky130_fd_pr__res_high_po w=0.5 l=48
 xr3b r3a r3b vss sky130_fd_pr__res_high_po w=0.5 l=48
 xr3c r3b vss vss sky130_fd_pr__res_high_po w=0.5 l=48
