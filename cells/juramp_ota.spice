@@ -33,7 +33,8 @@ xm10 out vcp n9 n9 sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=
 xrc dp vcp vss sky130_fd_pr__res_high_po w=0.5 l=48
 
 * degeneration
-* three res_high_po units per device, one strip size everywhere; three is what the swing leaves at 1.7 V
+* one res_high_po strip size everywhere: three units under each nmos, two above each pmos,
+* which is what the swing leaves at 1.7 V (the pmos side also carries the cascode bias)
 xr3a s3 r3a vss sky130_fd_pr__res_high_po w=0.5 l=48
 xr3b r3a r3b vss sky130_fd_pr__res_high_po w=0.5 l=48
 xr3c r3b vss vss sky130_fd_pr__res_high_po w=0.5 l=48
@@ -46,12 +47,10 @@ xr4c r4b vss vss sky130_fd_pr__res_high_po w=0.5 l=48
 xr6a s6 r6a vss sky130_fd_pr__res_high_po w=0.5 l=48
 xr6b r6a r6b vss sky130_fd_pr__res_high_po w=0.5 l=48
 xr6c r6b vss vss sky130_fd_pr__res_high_po w=0.5 l=48
-xr8a vdd r8a vss sky130_fd_pr__res_high_po w=0.5 l=48
-xr8b r8a r8b vss sky130_fd_pr__res_high_po w=0.5 l=48
-xr8c r8b s8 vss sky130_fd_pr__res_high_po w=0.5 l=48
-xr9a vdd r9a vss sky130_fd_pr__res_high_po w=0.5 l=48
-xr9b r9a r9b vss sky130_fd_pr__res_high_po w=0.5 l=48
-xr9c r9b s9 vss sky130_fd_pr__res_high_po w=0.5 l=48
+xr8a vdd r8 vss sky130_fd_pr__res_high_po w=0.5 l=48
+xr8b r8 s8 vss sky130_fd_pr__res_high_po w=0.5 l=48
+xr9a vdd r9 vss sky130_fd_pr__res_high_po w=0.5 l=48
+xr9b r9 s9 vss sky130_fd_pr__res_high_po w=0.5 l=48
 
 * estimated wire loads
 cw_tail tail vss 10f
