@@ -11,7 +11,7 @@ ren en_d en 1k
 iref ibias 0 0.5u
 xbias vdd 0 ibias en vbp vcn enb juramp_bias
 rinp vref inp 1k
-xa1 vdd 0 inp x a1o vbp vcn juramp_ota
+xa1 vdd 0 inp x a1o vbp vcn en juramp_ota
 vprobe a1o out dc 0
 iprobe 0 a1o dc 0
 cload out 0 2p

@@ -8,7 +8,7 @@ iref ibias 0 0.5u
 xbias vdd 0 ibias en vbp vcn enb juramp_bias
 vcm inp_d 0 dc {vdd/2} ac 1
 rcm inp_d inp 1k
-xa1 vdd 0 inp inn out vbp vcn juramp_ota
+xa1 vdd 0 inp inn out vbp vcn en juramp_ota
 lfb out fb 1e10
 vshift fb inn dc 0
 chold inn 0 1

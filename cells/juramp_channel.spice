@@ -15,7 +15,7 @@
 .subckt juramp_channel vdd vss vref ibias el out en park fs_r fs_c
 xbias vdd vss ibias en vbp vcn enb juramp_bias
 * A1: + input vi_a1 (the servo's output), - input el (X)
-xa1 vdd vss vi_a1 el a1o vbp vcn juramp_ota
+xa1 vdd vss vi_a1 el a1o vbp vcn en juramp_ota
 * A2: + input vref, - input s (summing node), output a2o
 xa2 vdd vss vref s a2o vbp enb juramp_opamp
 * C_f = 0.70 pF: one cap_mim_m3_1 18.55 x 18.55 um (2 fF/um^2 on w+0.15 by l+0.15);

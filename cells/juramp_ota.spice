@@ -1,4 +1,4 @@
-.subckt juramp_ota vdd vss inp inn out vbp vcn
+.subckt juramp_ota vdd vss inp inn out vbp vcn en
 
 * tail
 * ten units of the bias cell's 4/4 pfet
@@ -31,6 +31,10 @@ xm10 out vcp n9 n9 sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=
 * pmos cascode bias
 * the mirror's own current across one unit sets the cascode gates below the mirror gates
 xrc dp vcp vss sky130_fd_pr__res_high_po w=0.5 l=48
+
+* power-down
+* dp pulled to vdd while en is low, so that the idle mirror has a defined state; l = 0.5 against leakage
+xmpd dp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * degeneration
 * one res_high_po strip size everywhere: three units under each nmos, two above each pmos,
