@@ -15,8 +15,8 @@ xa1 vdd 0 inp x a1o vbp vcn en juramp_ota
 vprobe a1o out dc 0
 iprobe 0 a1o dc 0
 cload out 0 2p
-* S2 closed: 30 kohm, its on resistance at ss_cold
-rs2 out x 30k
+* S2 closed: its on resistance at ss_cold, the highest of the three corners
+rs2 out x 97k
 xcf x out sky130_fd_pr__cap_mim_m3_1 w=18.55 l=18.55
 rspread x el_i 5k
 cel el_i vref 78.5p

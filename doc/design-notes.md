@@ -151,17 +151,18 @@ Figures of the committed schematic (`signoff sim signoff/juramp.toml BENCH --cor
 | stab.pm_opamp_deg | 83.6 | 86.9 | 55.2 |
 | psrr.psrr_db | 82.4 | 72.9 | 66.3 |
 | thd.thd_pct | 0.32 | 0.35 | 0.59 |
-| ota.pm_deg | 93.4 | 92.4 | 93.8 |
+| ota.pm_deg | 89.1 | 88.1 | 89.8 |
 
 At the crossings (`--at vdd=1.7` on ff_hot, `--at vdd=1.9` on ss_cold) ota_ol gave 66.4 and
-79.1 dB and ota 93.7 and 92.5 deg.
+79.1 dB and ota 89.8 and 88.1 deg.
 
 **The follower loop closes through X, so no compensation is switched in with S2.** The plan put
 the settle follower's crossover at GBW, against mirror poles in the signal path (R13). In the
 channel, inn is X, behind S2's on resistance from out, and the electrode's 5 kohm and 78.5 pF hang
 on X. Above ~0.1 MHz the loop gain flattens at about Gm times 5 kohm, below one, so the loop crosses
-once near 0.1 MHz (ota bench: fc 84-94 kHz, PM 92-94 deg with S2 as 30 kohm; stab: fc_follow
-96-130 kHz). The mirror poles still cost phase there because the servo's paths through S1 and A2
+once near 0.1 MHz (ota bench: fc 84-93 kHz, PM 88-90 deg; stab: fc_follow 96-130 kHz). The ota
+bench takes S2 as 97 kohm, its on resistance at ss_cold from an .op of the settle cell (35 kohm
+at tt, 19 kohm at ff_hot, where the bench reads 93-94 deg). The mirror poles still cost phase there because the servo's paths through S1 and A2
 reach inp. NMOS mirrors of 40/10 gave pm_follow 51.1 deg at ss_cold; 20/5 gave 63.0 but noise
 4.34 uVrms at ss_cold and 5.71 at ff_hot; 40/5 is kept (signoff sim stab and noise at ss_cold and
 ff_hot, schematic with the 40/10, 40/5, 20/5, 32/8 and 20/10 mirrors).
