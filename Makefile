@@ -5,17 +5,22 @@
 #   make test      everything CI runs: the logic build, the project's own tests, then signoff run
 #                  on each configuration in signoff/ (the last line, SIGNOFF PASS/OPEN/FAIL, rules)
 #   make corners   every bench at every corner and sample (signoff run, with its report)
+#   make crossings the blocks' shortest benches at the four crossings (outside CI), written to
+#                  doc/crossings.md
+#   make layout    the main amplifier's GDS (build/gds/juramp_ota.gds) from layout/juramp_ota.py
 #   make setup     the Python packages the scripts and tests import (numpy, pytest)
 #   make cosim     the sequencer's ngspice d_cosim library (build/seq/juramp_seq_cosim.so)
 #   make lint synth  the sequencer through Verilator's lint and Yosys' synthesis
 #   make clean
 
 PYTHON ?= python3
+# the Python that has the klayout module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup cosim lint synth typical pytest test corners clean
-all: cosim
+.PHONY: all setup cosim layout lint synth typical pytest test corners crossings clean
+all: cosim layout
 
 # the Python packages that the measurement scripts and tests import
 setup:
@@ -24,24 +29,38 @@ setup:
 cosim:
 	$(MAKE) -C rtl cosim
 
+layout: build/gds/juramp_ota.gds
+
+build/gds/juramp_ota.gds: layout/juramp_ota.py
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/juramp_ota.py $@
+
 lint:
 	$(MAKE) -C rtl lint
 
 synth:
 	$(MAKE) -C rtl synth
 
-typical: setup cosim
+typical: setup cosim layout
 	signoff sim signoff/juramp.toml wakeup record --corner tt
 
 pytest: setup cosim
 	$(PYTHON) -m pytest -q tests
 
-test: cosim lint synth pytest
+test: cosim layout lint synth pytest
 	@cat signoff/pending
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
-corners: cosim
+corners: cosim layout
 	signoff run signoff/juramp.toml -v
+
+# once outside CI: each block's shortest bench at the four crossings of the specification's ranges
+CROSSINGS := ff_hot_lowv,ss_cold_highv,ss_rc_low,ff_rc_high
+CROSSING_BENCHES := ac noise stab power offset psrr ota_ol pseudores wakeup
+crossings: setup cosim layout
+	-signoff sim benches/crossings/juramp_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	  -j 4 --samples 0 --out build/crossings
+	$(PYTHON) doc/crossings.py
 
 clean:
 	$(MAKE) -C rtl clean

@@ -8,6 +8,11 @@ xm0 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=10 ad=11.6 as=11.6 pd=4
 * weak inversion, 960 um^2 each for 1/f; wells on tail, away from vdd
 xm1 d1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=640 l=1.5 nf=32 ad=185.6 as=185.6 pd=658.56 ps=658.56
 xm2 d2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=640 l=1.5 nf=32 ad=185.6 as=185.6 pd=658.56 ps=658.56
+* pair dummies
+* one finger at each end of both rows of the common centroid, drain and source on the tail; the
+* gates take one input at each end, so that both inputs carry the same extra load
+xmd1 tail inp tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1.5 nf=2 ad=11.6 as=11.6 pd=41.16 ps=41.16
+xmd2 tail inn tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1.5 nf=2 ad=11.6 as=11.6 pd=41.16 ps=41.16
 
 * nmos mirror, inp side: sinks from out
 * weak inversion, degenerated below; 40/5 trades 1/f against the follower's phase margin at ss_cold
@@ -56,27 +61,4 @@ xr8b r8 s8 vss sky130_fd_pr__res_high_po w=0.5 l=48
 xr9a vdd r9 vss sky130_fd_pr__res_high_po w=0.5 l=48
 xr9b r9 s9 vss sky130_fd_pr__res_high_po w=0.5 l=48
 
-* estimated wire loads
-cw_tail tail vss 10f
-* n-well to substrate, estimated: the kit's models carry no well diode
-cw_wtail tail vss 300f
-cw_wn8 n8 vss 20f
-cw_wn9 n9 vss 20f
-cw_d1 d1 vss 5f
-cw_d2 d2 vss 5f
-cw_dp dp vss 5f
-cw_n5 n5 vss 3f
-cw_n6 n6 vss 3f
-cw_n8 n8 vss 3f
-cw_n9 n9 vss 3f
-cw_s3 s3 vss 2f
-cw_s4 s4 vss 2f
-cw_s5 s5 vss 2f
-cw_s6 s6 vss 2f
-cw_s8 s8 vss 2f
-cw_s9 s9 vss 2f
-cw_vcp vcp vss 3f
-cw_out out vss 5f
-cw_inn inn vss 5f
-cw_inp inp vss 5f
 .ends juramp_ota
