@@ -8,8 +8,8 @@
 vsig tissue vref dc 0
 
 * leakage injected into S and into X, off for the offset itself
-iinj_s 0 xdut.s dc 0
-iinj_x 0 el dc 0
+iinj_s 0 xdut.s dc 0 ac 0
+iinj_x 0 el dc 0 ac 0
 
 .control
 option reltol=1e-4 abstol=1e-18 vntol=1e-9
@@ -25,17 +25,19 @@ op
 let gmin_shift_mv = (v(out) - op1.out_a) * 1000
 print gmin_shift_mv
 
-* out's shift per fA, from 0.1 fA into S, then into X
-* a full 1 fA moves out by ~0.35 V at ss_cold, where the .op then falls back to its transient op
+* out's shift per fA into S, then into X: the dc transimpedance from an .ac at 1 nHz, where C_I
+* and C_f are open against R_eq and R_f (an .op with 1 fA injected moved out by ~0.35 V at ss_cold
+* and fell back to its transient op)
 option gmin=1e-17
-alter iinj_s dc=1e-16
 op
-let shift_s_mv_per_fa = (v(out) - op1.out_a) * 1e4
+alter iinj_s acmag=1
+ac lin 1 1n 1n
+let shift_s_mv_per_fa = real(v(out)) * 1e-12
 print shift_s_mv_per_fa
-alter iinj_s dc=0
-alter iinj_x dc=1e-16
-op
-let shift_x_mv_per_fa = (v(out) - op1.out_a) * 1e4
+alter iinj_s acmag=0
+alter iinj_x acmag=1
+ac lin 1 1n 1n
+let shift_x_mv_per_fa = real(v(out)) * 1e-12
 print shift_x_mv_per_fa
 .endc
 .end
