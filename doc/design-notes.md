@@ -257,7 +257,8 @@ it, and reltol <= 1e-5 or abstol <= 1e-18 fell back to the transient op (offset 
 four-finger symmetric cell). Fix: the offset bench puts the ground on the reference, so out, S, X
 and the wells sit within millivolts of 0 V and vntol bounds their error. The R1 pair then gives the
 same answer for every tolerance tried, and runs with reltol=1e-4 abstol=1e-18 vntol=1e-9. No .op
-fell back at any corner or in 30 tt samples. rig.inc and the wakeup bench still ground vss.
+fell back at any corner or in 30 tt samples. The wakeup bench's .op pair takes the same rig and
+tolerances (benches/rig_vref.inc); its transient keeps the ground on vss.
 
 **A 1 fA injection into S at ss_cold fell back to the transient op** (out moved -351 mV). The
 sensitivity is taken from 0.1 fA.
@@ -355,4 +356,35 @@ BIAS = 8 leaves 2 us.
 
 ## Second cut: layout of the main amplifier (issue 6)
 
-A1 is drawn by layout/juramp_ota.py.
+A1 is drawn by layout/juramp_ota.py (klayout.db), which reads every device's size from
+cells/juramp_ota.spice and places them in bands stacked upward, each in its own tap ring: the NMOS
+mirrors' degeneration array, the NMOS cascodes and mirrors (one row of two-finger units,
+M3 M5 M4 M6 M6 M4 M5 M3), the input pair in a well on the tail (two rows, A B B A over B A A B, a
+dummy finger at each row end), the two PMOS cascodes in wells on their own sources, the vdd well
+(the PMOS mirror as M8 M9 M9 M8, the tail source and the power-down pull-up), and the PMOS
+degeneration array with the cascode-bias unit. Every net runs on one met2 trunk left of the bands;
+each bus reaches its trunk on met1, and tap bars between the rows of a band keep every diffusion
+within the latch-up distance of a tap. The inputs and the output are kept apart by the supply
+trunks. Each device kind (lvt and standard pfet, nfet, res_high_po of 0.35 and 0.5 um) was first
+drawn alone and checked with signoff extract and the drc and lvs checks of a scratch
+configuration before the core.
+
+**A floating dummy resistor broke every channel bench.** The first extracted A1 read a gain of
+-7.5 dB in the channel (signoff sim ac at tt): the resistor arrays' end dummies had their heads
+joined but tied to nothing, LVS drops a shorted dummy, but in the extracted netlist the node
+floated, the .op found a singular matrix and fell back to its transient op. Fix: each dummy's
+heads reach the ring's bottom side on li, under the met1 lines (gain 40.7 dB).
+
+**The pair's dummies are devices.** netgen drops a dummy whose terminals are all one net, but the
+pair's end dummies have their gates on inp and inn (a third gate net has no bar in a row), so
+they stay in the comparison. The schematic lists them (xmd1, xmd2, drains and sources on the
+tail); each input carries one dummy finger per row.
+
+**Sizes snapped apart.** The first full core broke li.1, ct.1 and licon.1: a 0.17 um cut whose
+corners fell on odd 2.5 nm points snapped to 0.165 or 0.175 um. Fix: the script snaps a box's
+corner and keeps its size.
+
+**Wire loads.** The schematic lost its estimated wire loads and the estimated well capacitance
+when the layout joined: the channel benches simulate the C-only extraction, which carries the tail
+well's 0.37 pF to the substrate and the trunks' coupling (inn to out under 6 fF once a supply
+trunk runs between them, from 14 fF with the trunks in port order; signoff extract, tt).
