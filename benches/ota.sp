@@ -17,9 +17,8 @@ xa1 vdd 0 inp x a1o vbp vcn en juramp_ota
 vprobe a1o out dc 0
 iprobe 0 a1o dc 0
 cload out 0 2p
-* settle network in SETTLE: park 0, fs_r 1, fs_c 1, fs_m 1; C_I (the channel's nine MIM units) on the
-* summing node, and the
-* integrator's output (vi) at vref through its own output resistance
+* settle network in SETTLE: park 0, fs_r 1, fs_c 1, fs_m 1; C_I (the channel's nine MIM units) on
+* the summing node, and the integrator's output (vi) at vref through its own output resistance
 vpark park 0 0
 vfsr fs_r 0 {vdd}
 vfsc fs_c 0 {vdd}
