@@ -8,6 +8,8 @@
 #   make crossings the blocks' shortest benches at the four crossings (outside CI), written to
 #                  doc/crossings.md
 #   make layout    the main amplifier's GDS (build/gds/juramp_ota.gds) from layout/juramp_ota.py
+#   make docs      after make corners: the results tables (README.md, doc/datasheet.md) and the
+#                  datasheet's plots (needs matplotlib)
 #   make setup     the Python packages the scripts and tests import (numpy, pytest)
 #   make cosim     the sequencer's ngspice d_cosim library (build/seq/juramp_seq_cosim.so)
 #   make lint synth  the sequencer through Verilator's lint and Yosys' synthesis
@@ -19,7 +21,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup cosim layout lint synth typical pytest test corners crossings clean
+.PHONY: all setup cosim layout lint synth typical pytest test corners crossings docs clean
 all: cosim layout
 
 # the Python packages that the measurement scripts and tests import
@@ -61,6 +63,11 @@ crossings: setup cosim layout
 	-signoff sim benches/crossings/juramp_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	  -j 4 --samples 0 --out build/crossings
 	$(PYTHON) doc/crossings.py
+
+docs: layout
+	$(PYTHON) doc/results.py
+	$(PYTHON) doc/plots.py
+	$(KLAYOUT_PYTHON) layout/png.py
 
 clean:
 	$(MAKE) -C rtl clean

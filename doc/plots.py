@@ -1,4 +1,4 @@
-"""Draws the datasheet's plots from a signoff run's tables (schematic simulation).
+"""Draws the datasheet's plots from a signoff run's tables (A1 extracted, the other blocks schematic).
 
     signoff run signoff/juramp.toml && python3 doc/plots.py
 
@@ -33,7 +33,7 @@ def ac():
         _, d = table(RUN / "ac" / corner / "ac.dat")
         ax.semilogx(d[:, 0], d[:, 1], label=corner)
     ax.set(xlabel="frequency (Hz)", ylabel="gain, tissue to out (dB)", ylim=(0, 45), xlim=(1e-3, 1e7),
-           title="juramp gain (schematic, ac bench)")
+           title="juramp gain (A1 extracted, ac bench)")
     ax.axvspan(300, 10e3, color="0.9")
     ax.grid(True, which="both", lw=0.3)
     ax.legend()
@@ -45,13 +45,14 @@ def wakeup():
     names, d = table(RUN / "wakeup" / "tt" / "wakeup.dat")
     t = d[:, 0] * 1e6
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True, gridspec_kw={"height_ratios": [1, 2]})
-    for k, name in enumerate(("pd", "park", "fs_r", "fs_c")):
-        a1.plot(t, d[:, names.index(f"v({name})")] + 2.2 * (3 - k), label=name)
+    signals = ("pd", "park", "fs_r", "fs_c", "fs_m")
+    for k, name in enumerate(signals):
+        a1.plot(t, d[:, names.index(f"v({name})")] + 2.2 * (len(signals) - 1 - k), label=name)
     a1.set(ylabel="logic (offset)", yticks=[])
     a1.legend(loc="right", fontsize=7)
     a2.plot(t, d[:, names.index("v(out)")] * 1e3)
     a2.set(xlabel="time (us)", ylabel="out (mV)", xlim=(0, 480), ylim=(750, 1100))
-    a1.set_title("wake-up at tt (schematic, wakeup bench)", fontsize=10)
+    a1.set_title("wake-up at tt (A1 extracted, wakeup bench)", fontsize=10)
     a2.annotate("100 uV tissue step", (400, 905), (300, 1000), fontsize=8, arrowprops={"arrowstyle": "->"})
     for a in (a1, a2):
         a.grid(True, lw=0.3)
@@ -67,7 +68,7 @@ def record():
     a1.set(ylabel="tissue (uV)")
     a2.plot(t, d[:, 2] * 1e3)
     a2.set(xlabel="time (ms)", ylabel="out (mV)", ylim=(880, 920))
-    a1.set_title("record at tt: wake-up, then three spikes (schematic, record bench)", fontsize=10)
+    a1.set_title("record at tt: wake-up, then three spikes (A1 extracted, record bench)", fontsize=10)
     for a in (a1, a2):
         a.grid(True, lw=0.3)
     fig.tight_layout()
