@@ -1,18 +1,8 @@
-* juramp_channel: one neural-recording channel (top level; included by the benches, not a listed
-* leaf). Capacitive-feedback amplifier A1 whose low-frequency suppression is a servo: the Miller
-* integrator A2 through the pseudo-resistor R_eq, with the fast-settle network for wake-up.
-*
-* vdd vss   1.8 V supply
-* vref      integrator and bath reference (vdd/2 from the chip)
-* ibias     reference current input (0.5 uA sunk by the chip's reference)
-* el        electrode input: the electrode's own capacitance is the input capacitor
-* out       output (drives the sampling capacitor, 2 pF)
-* en park fs_r fs_c   from the wake-up sequencer
-*
-* Recording: out = -(C_el/C_f) v_sig in band; out's DC level is held at vref + V_os2 + i_S R_eq.
-* Stability probes (zero-valued, transparent outside the stab bench): vprobe_*/iprobe_* break
-* the loops at A1's output (main, follow), A2's output (opamp) and A1's + input (servo, settle).
+* juramp_channel: one recording channel, the top that the benches include
+
 .subckt juramp_channel vdd vss vref ibias el out en park fs_r fs_c fs_m
+
+* bias and amplifiers
 xbias vdd vss ibias en vbp vcn enb juramp_bias
 * A1: + input vi_a1 (the servo's output), - input el (X)
 xa1 vdd vss vi_a1 el a1o vbp vcn en juramp_ota
