@@ -1,7 +1,7 @@
-"""wakeup: the wake-up bench, a command bench (its .op and its d_cosim transient share no deck).
+"""wakeup: the wake-up bench, a command bench (its operating points and its d_cosim transient share no deck).
 
 signoff runs it once a corner from the project's root with SIGNOFF_HEADER (models, corner,
-options), SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR (its run folder). Three ngspice runs:
+options), SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR (its run folder). Four ngspice runs:
 
   op      V_DC: out of the enabled channel, control pins at their RECORD levels, with the
           simulator's ground on the reference (benches/rig_vref.inc) and fine tolerances; the
@@ -12,11 +12,13 @@ options), SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR (its run folder). Thr
           summed by two bench-side VCVS. .noise of the SOFT state (park 0, fs_r 0, fs_c 0,
           fs_m 1) gives SOFT's own part; .noise of the RELEASE state (fs_c 1) the charge frozen
           when S2 opens, which SOFT bleeds away as exp(-T_soft / tau_x), with tau_x the charge's
-          relaxation time in SOFT (Q_X per current injected into x at 10 Hz, bench probe) and
+          relaxation time in SOFT (Q_X per current injected into x at 1 kHz, bench probe) and
           T_soft from the transient. ngspice's devices are silent in a transient, so this is an
           estimate from .noise.
-  tran    the sequencer in d_cosim wakes the channel: pd falls at T_PD after a settled
-          power-down; a 100 uV tissue step at T_STEP proves it woke (design review R6)
+  off     the OFF state's .op (en 0, park 1, fs_r 1, fs_c 1, fs_m 1), whose node voltages are
+          the transient's initial conditions, so that the power-down before T_PD is settled
+  tran    the sequencer in d_cosim wakes the channel from that state: pd falls at T_PD;
+          a 100 uV tissue step at T_STEP proves it woke (design review R6)
 
 then benches/measure/wake.py's definition:
   wakeup_us = max(fs_m's fall, out's last exit from V_DC +- 5 mV) - pd's fall.
@@ -43,6 +45,7 @@ T_STEP = 400e-6    # tissue step, after the wake-up window
 T_END = 480e-6
 STEP = 100e-6
 OP_BAND = 20e-3   # out in the SOFT and RELEASE operating points may sit this far from V_DC
+RIG_NODES = {"el", "el_i", "out", "vref", "vref_dut", "ibias", "en", "park", "fs_r", "fs_c", "fs_m"}
 
 ROOT = Path.cwd()
 ERRORS = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|Timestep too small|"
@@ -83,6 +86,27 @@ def value(log, name, run):
     if not math.isfinite(number):
         raise BenchError(f"ngspice {run}: {name} is not finite")
     return number
+
+
+def initial_state(log):
+    """.ic lines for the transient from the OFF state's .op (print all): every node of the channel
+    and the rig nodes that no source drives."""
+    found = dict(re.findall(r"(?m)^(\S+) = (\S+)$", log))
+    lines = []
+    for name, text in found.items():
+        if "#" in name or not (name in RIG_NODES or name.startswith("xdut.")):
+            continue
+        try:
+            volts = float(text)
+        except ValueError:
+            raise BenchError(f"wakeup_off: {name} = {text} is not a number")
+        if not math.isfinite(volts):
+            raise BenchError(f"wakeup_off: {name} is not finite")
+        lines.append(f".ic v({name})={volts:.9g}")
+    missing = sorted(RIG_NODES - found.keys())
+    if missing or not any(name.startswith("xdut.") for name in found):
+        raise BenchError(f"wakeup_off: the OFF state's .op printed no {', '.join(missing) or 'channel node'}")
+    return "\n".join(lines)
 
 
 def frozen_mvrms(soft_mv, release_mv, t_soft, tau_x):
@@ -158,18 +182,17 @@ option itl1=3000
 op
 let out_soft = v(out)
 print out_soft
-let gds_a = @m.xdut.xsettle.xms3a.msky130_fd_pr__pfet_01v8_lvt[gds]
-let gds_b = @m.xdut.xsettle.xms3b.msky130_fd_pr__pfet_01v8_lvt[gds]
-let rm_ohm = (1 / gds_a) + (1 / gds_b)
-print gds_a gds_b rm_ohm
+let rm_ohm = 1 / @m.xdut.xsettle.xms3.msky130_fd_pr__pfet_01v8_lvt[gds]
+print rm_ohm
 noise v(qx) vsig dec 20 1 1g
 setplot noise2
 let qx_soft = onoise_total
 print qx_soft
-* relaxation time of the charge on x in SOFT: Q_X per injected current at 10 Hz
+* relaxation time of the charge on x in SOFT: Q_X per injected current at 1 kHz, above the
+* servo's corner, which at ff_hot lengthens it several times at 10 Hz, and below 1 / tau_x
 alter @vsig[acmag] = 0
 alter @iqx[acmag] = 1
-ac lin 1 10 10
+ac lin 1 1k 1k
 let tau_x = mag(v(qx)) * {cap_f:.6g}
 print tau_x
 * RELEASE: the charge that SOFT must bleed away
@@ -193,11 +216,35 @@ print qx_release
             raise BenchError(f"wakeup_noise: out = {out:.4g} V in the {state.upper()} state's operating point, "
                              f"{(out - vdc) * 1e3:.3g} mV from V_DC: a false operating point")
 
+    # the transient starts from the OFF state's operating point: at its own first .op the
+    # sequencer's outputs are still low, the channel is unbiased and unparked, and the
+    # pseudo-resistors' wells are left hundreds of millivolts off, to leak into x and s for
+    # milliseconds
+    log = ngspice(folder, "wakeup_off", deck("wakeup: OFF state, the start of the transient", f"""
+ven en_d 0 0
+ren en_d en 1k
+vpark park_d 0 {{vdd}}
+rpark park_d park 1k
+vfsr fs_r_d 0 {{vdd}}
+rfsr fs_r_d fs_r 1k
+vfsc fs_c_d 0 {{vdd}}
+rfsc fs_c_d fs_c 1k
+vfsm fs_m_d 0 {{vdd}}
+rfsm fs_m_d fs_m 1k
+vsig tissue vref dc 0
+.control
+option itl1=3000
+op
+print all
+.endc"""))
+    start = initial_state(log)
+
     seq = (ROOT / "benches/seq.inc").read_text().replace("$ROOT", str(ROOT))
     ngspice(folder, "wakeup_tran", deck("wakeup: sequencer in d_cosim wakes the channel", seq + f"""
 vpd pd_s 0 pwl(0 {{vdd}} {T_PD} {{vdd}} {T_PD + 5e-9} 0)
 rpd pd_s pd 1k
 vsig tissue vref pwl(0 0 {T_STEP} 0 {T_STEP + 1e-6} {STEP})
+{start}
 .control
 tran 0.1u {T_END}
 set wr_singlescale

@@ -42,11 +42,13 @@ xmp2n vi park vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0
 xmp2p vi park_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * S3: R_m across C_f, out to x
-* two lvt PMOS in series, in weak inversion at the replica's V_SG, so R_m is U_T over the
-* replica's current per finger, whatever the threshold; well on vref keeps the x-side junction
-* at zero bias
-xms3a out gm m3 vref sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xms3b m3 gm x vref sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* one lvt PMOS 1/8 in weak inversion at the replica's V_SG, so R_m is U_T over the replica's
+* current per finger, whatever the threshold; a single device leaves no floating middle node for
+* the gate's turn-off edge to kick; well on vref keeps the x-side junction at zero bias
+xms3 out gm x vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* dummy on x, turned on by fs_m's fall as S3 turns off, takes back the charge that S3's gate
+* edge couples into x
+xms3d x fs_m x vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * S3 gate drive
 * the pass device carries no current; the pull-up holds S3 off at V_SG = vref - vdd
@@ -54,9 +56,9 @@ xms3g gm fs_m g vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.121
 xms3u gm fs_m vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * R_m replica
-* 30 fingers of S3's 1/4 device, diode-connected, source and well on vref; L = 4 um keeps
-* the drain-induced shift small, since the diode's V_DS follows the threshold
-xmr3 g g vref vref sky130_fd_pr__pfet_01v8_lvt w=30 l=4 nf=30 ad=4.35 as=4.64 pd=38.7 ps=41.28
+* 88 fingers of S3's 1/8 device, diode-connected, source and well on vref; the finger count
+* sets tau_m, and the switch's own length keeps its drain-induced shift the same as S3's
+xmr3 g g vref vref sky130_fd_pr__pfet_01v8_lvt w=88 l=8 nf=88 ad=12.76 as=13.05 pd=113.5 ps=116.1
 * replica current from the vbp line, turned round by an NMOS mirror; vbp parks at vdd in
 * power-down, so the replica then draws nothing
 xmr3p nd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=15 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
@@ -67,7 +69,7 @@ xmr3m g nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 
 * S1's and S2's middle nodes, and S3 with its replica on vref; areas are drawing estimates
 xdw1 vss m1 sky130_fd_pr__model__parasitic__diode_ps2nw area=7.5 perim=11
 xdw2 vss m2 sky130_fd_pr__model__parasitic__diode_ps2nw area=12 perim=14
-xdw3 vss vref sky130_fd_pr__model__parasitic__diode_ps2nw area=150 perim=50
+xdw3 vss vref sky130_fd_pr__model__parasitic__diode_ps2nw area=900 perim=130
 
 * estimated wire loads
 cw_m1 m1 vss 2f
@@ -76,7 +78,6 @@ cw_rfs rfs vss 2f
 cw_pb park_b vss 3f
 cw_rb fs_r_b vss 3f
 cw_cb fs_c_b vss 3f
-cw_m3 m3 vss 1f
 cw_gm gm vss 2f
 cw_g g vss 3f
 cw_nd nd vss 2f
