@@ -1,7 +1,7 @@
 """wakeup: the wake-up bench, a command bench (its operating points and its d_cosim transient share no deck).
 
 signoff runs it once a corner from the project's root with SIGNOFF_HEADER (models, corner,
-options), SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR (its run folder). Four ngspice runs:
+options), SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR (its run folder). Three ngspice runs:
 
   op      V_DC: out of the enabled channel, control pins at their RECORD levels, with the
           simulator's ground on the reference (benches/rig_vref.inc) and fine tolerances; the
@@ -15,9 +15,8 @@ options), SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR (its run folder). Fou
           relaxation time in SOFT (Q_X per current injected into x at 1 kHz, bench probe) and
           T_soft from the transient. ngspice's devices are silent in a transient, so this is an
           estimate from .noise.
-  off     the OFF state's .op (en 0, park 1, fs_r 1, fs_c 1, fs_m 1), whose node voltages are
-          the transient's initial conditions, so that the power-down before T_PD is settled
-  tran    the sequencer in d_cosim wakes the channel from that state: pd falls at T_PD;
+  tran    the sequencer in d_cosim powers the channel down from the recording state of the
+          first .op (its node voltages are the initial conditions) and wakes it: pd falls at T_PD;
           a 100 uV tissue step at T_STEP proves it woke (design review R6)
 
 then benches/measure/wake.py's definition:
@@ -89,24 +88,27 @@ def value(log, name, run):
 
 
 def initial_state(log):
-    """.ic lines for the transient from the OFF state's .op (print all): every node of the channel
-    and the rig nodes that no source drives."""
-    found = dict(re.findall(r"(?m)^(\S+) = (\S+)$", log))
-    lines = []
-    for name, text in found.items():
-        if "#" in name or not (name in RIG_NODES or name.startswith("xdut.")):
+    """.ic lines for the transient from the recording state's .op (print all between the start_state
+    markers, ground on the reference): every node of the channel and the rig nodes that no source
+    drives, each taken against sub, which is vss."""
+    found = re.search(r"(?ms)^start_state_begin$(.*?)^start_state_end$", log)
+    if not found:
+        raise BenchError("wakeup_op: printed no recording state for the transient's start")
+    volts = {}
+    for name, text in re.findall(r"(?m)^(\S+) = (\S+)$", found.group(1)):
+        if "#" in name or not (name in RIG_NODES or name == "sub" or name.startswith("xdut.")):
             continue
         try:
-            volts = float(text)
+            volts[name] = float(text)
         except ValueError:
-            raise BenchError(f"wakeup_off: {name} = {text} is not a number")
-        if not math.isfinite(volts):
-            raise BenchError(f"wakeup_off: {name} is not finite")
-        lines.append(f".ic v({name})={volts:.9g}")
-    missing = sorted(RIG_NODES - found.keys())
-    if missing or not any(name.startswith("xdut.") for name in found):
-        raise BenchError(f"wakeup_off: the OFF state's .op printed no {', '.join(missing) or 'channel node'}")
-    return "\n".join(lines)
+            raise BenchError(f"wakeup_op: {name} = {text} is not a number")
+        if not math.isfinite(volts[name]):
+            raise BenchError(f"wakeup_op: {name} is not finite")
+    missing = sorted((RIG_NODES | {"sub"}) - volts.keys())
+    if missing or not any(name.startswith("xdut.") for name in volts):
+        raise BenchError(f"wakeup_op: the recording state printed no {', '.join(missing) or 'channel node'}")
+    return "\n".join(f".ic v({name})={volts[name] - volts['sub']:.9g}"
+                     for name in volts if name != "sub")
 
 
 def frozen_mvrms(soft_mv, release_mv, t_soft, tau_x):
@@ -136,6 +138,9 @@ vsig tissue vref dc 0 ac 1
 .control
 option reltol=1e-4 abstol=1e-18 vntol=1e-9
 op
+echo start_state_begin
+print all
+echo start_state_end
 let vdc_a = v(out) - v(sub)
 print vdc_a
 option gmin=1e-18
@@ -158,6 +163,11 @@ print cap_f cap_el
     cap_el = value(log, "cap_el", "wakeup_op")
     if not (0 < cap_f < cap_el):
         raise BenchError(f"wakeup_op: C_f = {cap_f:g} F and C_el = {cap_el:g} F make no amplifier")
+    # the transient starts from this recording state: at the transient's own first .op the
+    # sequencer's outputs are still low, the channel is unbiased and unparked, and the
+    # pseudo-resistors' wells were left hundreds of millivolts off, to leak into x and s for
+    # milliseconds
+    start = initial_state(log)
 
     log = ngspice(folder, "wakeup_noise", deck("wakeup: frozen charge, SOFT and RELEASE states", f"""
 ven en_d 0 {{vdd}}
@@ -216,28 +226,6 @@ print qx_release
             raise BenchError(f"wakeup_noise: out = {out:.4g} V in the {state.upper()} state's operating point, "
                              f"{(out - vdc) * 1e3:.3g} mV from V_DC: a false operating point")
 
-    # the transient starts from the OFF state's operating point: at its own first .op the
-    # sequencer's outputs are still low, the channel is unbiased and unparked, and the
-    # pseudo-resistors' wells are left hundreds of millivolts off, to leak into x and s for
-    # milliseconds
-    log = ngspice(folder, "wakeup_off", deck("wakeup: OFF state, the start of the transient", f"""
-ven en_d 0 0
-ren en_d en 1k
-vpark park_d 0 {{vdd}}
-rpark park_d park 1k
-vfsr fs_r_d 0 {{vdd}}
-rfsr fs_r_d fs_r 1k
-vfsc fs_c_d 0 {{vdd}}
-rfsc fs_c_d fs_c 1k
-vfsm fs_m_d 0 {{vdd}}
-rfsm fs_m_d fs_m 1k
-vsig tissue vref dc 0
-.control
-option itl1=3000
-op
-print all
-.endc"""))
-    start = initial_state(log)
 
     seq = (ROOT / "benches/seq.inc").read_text().replace("$ROOT", str(ROOT))
     ngspice(folder, "wakeup_tran", deck("wakeup: sequencer in d_cosim wakes the channel", seq + f"""

@@ -59,41 +59,49 @@ def test_frozen_rejects_garbage(args):
         wakeup.frozen_mvrms(*args)
 
 
-OFF_LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
-el = 9.0001e-01
-el_i = 9.0000e-01
-en = 0.0000000000e+00
-en_d = 0.0000000000e+00
-fs_c = 1.8
-fs_m = 1.8
-fs_r = 1.8
-park = 1.8
-ibias = -3.8e-04
-out = 9.0002e-01
-vdd = 1.8
-vref = 9.0e-01
-vref_dut = 9.0e-01
+
+START_LOG = """op
+start_state_begin
+el = 1.0e-05
+el_i = 0.0
+en = 9.0e-01
+en_d = 9.0e-01
+fs_c = -9.0e-01
+fs_m = -9.0e-01
+fs_r = -9.0e-01
+park = -9.0e-01
+ibias = -8.996e-01
+out = 2.0e-04
+sub = -9.0e-01
+vdd = 9.0e-01
+vref = 0.0
+vref_dut = 0.0
 m.xdut.xa1.x1.msky130_fd_pr__pfet_01v8_lvt#body = 1.78e-01
-xdut.xrf.m = 8.9943e-01
-vsup#branch = -1.2e-08
+xdut.xrf.m = -5.7e-04
+vsupp#branch = -1.2e-08
+start_state_end
+out = 5.0
 """
 
 
-def test_initial_state_takes_the_channel_and_undriven_rig_nodes():
-    lines = wakeup.initial_state(OFF_LOG).splitlines()
+def test_initial_state_takes_the_channel_and_undriven_rig_nodes_against_vss():
+    lines = wakeup.initial_state(START_LOG).splitlines()
+    # the reference-grounded rig: every voltage is taken against sub (vss), 0.9 V below ground
     assert ".ic v(xdut.xrf.m)=0.89943" in lines
-    assert ".ic v(out)=0.90002" in lines
-    assert ".ic v(park)=1.8" in lines and ".ic v(en)=0" in lines
-    # sources, their drive nodes, device-internal nodes and branch currents stay free
-    for name in ("vdd", "en_d", "body", "branch"):
+    assert ".ic v(out)=0.9002" in lines
+    assert ".ic v(en)=1.8" in lines and ".ic v(park)=0" in lines
+    # sources, their drive nodes, sub itself, device-internal nodes and branch currents stay free
+    for name in ("vdd", "en_d", "sub", "body", "branch"):
         assert not any(name in line for line in lines)
     assert len(lines) == 12
 
 
-@pytest.mark.parametrize("log", ["", OFF_LOG.replace("out = 9.0002e-01\n", ""),
-                                 OFF_LOG.replace("xdut.xrf.m = 8.9943e-01\n", ""),
-                                 OFF_LOG.replace("out = 9.0002e-01", "out = garbage"),
-                                 OFF_LOG.replace("out = 9.0002e-01", "out = nan")])
+@pytest.mark.parametrize("log", ["", START_LOG.replace("start_state_end", "end"),
+                                 START_LOG.replace("out = 2.0e-04\n", ""),
+                                 START_LOG.replace("sub = -9.0e-01\n", ""),
+                                 START_LOG.replace("xdut.xrf.m = -5.7e-04\n", ""),
+                                 START_LOG.replace("out = 2.0e-04", "out = garbage"),
+                                 START_LOG.replace("out = 2.0e-04", "out = nan")])
 def test_initial_state_missing_or_garbled_fails(log):
     with pytest.raises(wakeup.BenchError):
         wakeup.initial_state(log)
