@@ -7,14 +7,15 @@ options), SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR (its run folder). Thr
           simulator's ground on the reference (benches/rig_vref.inc) and fine tolerances; the
           same .op with gmin ten times lower, 1e-18 S against the configured 1e-17 (design review R1);
           |gain| at 1 kHz, recording; C_f and C_el as the models give them at the corner
-  noise   the sampled-noise estimate: the rms from 1 Hz to 1 GHz of the charge on x that S3's
-          opening freezes, referred to out: Q_X / C_f = (C_el / C_f) v(x, el_i) + v(x, out),
-          summed by two bench-side VCVS. .noise of the SOFT state (park 0, fs_r 0, fs_c 0,
-          fs_m 1) gives SOFT's own part; .noise of the RELEASE state (fs_c 1) the charge frozen
-          when S2 opens, which SOFT bleeds away as exp(-T_soft / tau_x), with tau_x the charge's
-          relaxation time in SOFT (Q_X per current injected into x at 1 kHz, bench probe) and
-          T_soft from the transient. ngspice's devices are silent in a transient, so this is an
-          estimate from .noise.
+  noise   on the same rig and tolerances, the sampled-noise estimate: the rms from 1 Hz to
+          1 GHz of the charge on x that S3's opening freezes, referred to out:
+          Q_X / C_f = (C_el / C_f) v(x, el_i) + v(x, out), summed by two bench-side VCVS.
+          .noise of the SOFT state (park 0, fs_r 0, fs_c 0, fs_m 1) gives SOFT's own part;
+          .noise of the RELEASE state (fs_c 1) the charge frozen when S2 opens, which SOFT
+          bleeds away as exp(-T_soft / tau_x), with tau_x the charge's relaxation time in SOFT
+          (Q_X per current injected into x at 100 Hz, bench probe) and T_soft from the
+          transient. ngspice's devices are silent in a transient, so this is an estimate from
+          .noise.
   tran    the sequencer in d_cosim powers the channel down from the recording state of the
           first .op (its node voltages are the initial conditions) and wakes it: pd falls at T_PD;
           a 100 uV tissue step at T_STEP proves it woke (design review R6)
@@ -170,16 +171,6 @@ print cap_f cap_el
     start = initial_state(log)
 
     log = ngspice(folder, "wakeup_noise", deck("wakeup: frozen charge, SOFT and RELEASE states", f"""
-ven en_d 0 {{vdd}}
-ren en_d en 1k
-vpark park_d 0 0
-rpark park_d park 1k
-vfsr fs_r_d 0 0
-rfsr fs_r_d fs_r 1k
-vfsc fs_c_d 0 0
-rfsc fs_c_d fs_c 1k
-vfsm fs_m_d 0 {{vdd}}
-rfsm fs_m_d fs_m 1k
 vsig tissue vref dc 0 ac 1
 * Q_X / C_f, summed on the bench side, and a probe that injects charge into x
 eqel qel 0 el el_i {cap_el / cap_f:.6g}
@@ -187,10 +178,12 @@ eqx qx qel el out 1
 iqx 0 el dc 0 ac 0
 .control
 * these operating points need more than the default 100 Newton steps: with 100 the SOFT state's
-* at tt and the RELEASE state's at ss_cold fell back to transient ones 0.13-0.48 V off V_DC
-option itl1=3000
+* at tt and the RELEASE state's at ss_cold fell back to transient ones 0.13-0.48 V off V_DC; with
+* the ground on vss an x that nothing drives in SOFT did so at ss_cold
+option itl1=3000 reltol=1e-4 abstol=1e-18 vntol=1e-9
+alter @vfsm[dc] = {vdd:.6g}
 op
-let out_soft = v(out)
+let out_soft = v(out) - v(sub)
 print out_soft
 let rm_ohm = 1 / @m.xdut.xsettle.xms3.msky130_fd_pr__pfet_01v8_lvt[gds]
 print rm_ohm
@@ -198,11 +191,12 @@ noise v(qx) vsig dec 20 1 1g
 setplot noise2
 let qx_soft = onoise_total
 print qx_soft
-* relaxation time of the charge on x in SOFT: Q_X per injected current at 1 kHz, above the
-* servo's corner, which at ff_hot lengthens it several times at 10 Hz, and below 1 / tau_x
+* relaxation time of the charge on x in SOFT: Q_X per injected current at 100 Hz, above the
+* servo's corner, which at ff_hot lengthens it at 10 Hz, yet low enough that an x with no path
+* to out reads milliseconds
 alter @vsig[acmag] = 0
 alter @iqx[acmag] = 1
-ac lin 1 1k 1k
+ac lin 1 100 100
 let tau_x = mag(v(qx)) * {cap_f:.6g}
 print tau_x
 * RELEASE: the charge that SOFT must bleed away
@@ -210,12 +204,12 @@ alter @iqx[acmag] = 0
 alter @vsig[acmag] = 1
 alter @vfsc[dc] = {vdd:.6g}
 op
-let out_release = v(out)
+let out_release = v(out) - v(sub)
 print out_release
 noise v(qx) vsig dec 20 1 1g
 let qx_release = onoise_total
 print qx_release
-.endc"""))
+.endc""", rig="rig_vref.inc"))
     soft_mv = value(log, "qx_soft", "wakeup_noise") * 1e3
     release_mv = value(log, "qx_release", "wakeup_noise") * 1e3
     tau_x = value(log, "tau_x", "wakeup_noise")

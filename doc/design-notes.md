@@ -287,32 +287,70 @@ only 0.27-0.28 V. dc_walk and the mean's shift against the operating point (dc_s
 
 The SOFT state and its switch S3 join the wake-up.
 
-S3 is two lvt PMOS 1/4 in series from out to x, with their well on vref. In SOFT their gate takes
-the V_SG of a diode-connected replica of 30 such fingers, whose source and well are also on vref
-and which carries about 0.19 uA copied from vbp (a 3/15 standard pfet, turned round by an NMOS
-mirror). Both sit in weak inversion, so R_m is set by U_T over the replica's current per finger
-and not by the threshold. In RECORD a pull-up holds the gate at vdd. The kit's n-well diode
-(ps2nw) is drawn on S1's and S2's middle nodes and on S3's well, at estimated areas.
+S3 is one lvt PMOS 1/8 from out to x, with its well on vref. In SOFT its gate takes the V_SG of a
+diode-connected replica of 88 such fingers, whose source and well are also on vref and which
+carries about 0.19 uA copied from vbp (a 3/15 standard pfet, turned round by an NMOS mirror). Both
+sit in weak inversion, so R_m is set by U_T over the replica's current per finger and not by the
+threshold. In RECORD a pull-up holds the gate at vdd. A minimum lvt PMOS with its source and drain
+on x and its gate on fs_m turns on as S3 turns off and takes charge back from x. The kit's n-well
+diode (ps2nw) is drawn on S1's and S2's middle nodes and on S3's well, at estimated areas.
 
 The sequencer is OFF, BIAS (8 cycles), SETTLE (fs_count), RELEASE (4), SOFT (56), RECORD, with
 fs_m falling at the end of SOFT. The benches use fs_count = 80, so the design wake-up is
 2.5 + 8 + 80 + 4 + 56 = 150.5 us.
 
-| figure (schematic) | tt | ss_cold | ff_hot | run |
-|---|---|---|---|---|
-| tau_m = R_m C_f (us) | 8.40 | 10.22 | 7.26 | signoff sim wakeup (wakeup_tau_m_us) |
-| relaxation of the charge on x in SOFT, tau_x (us) | 10.6 | 12.6 | 10.3 | signoff sim wakeup |
-| frozen-charge estimate (mVrms) | 0.738 | 0.647 | 0.980 | signoff sim wakeup |
-| residual (mV) | -0.38 | -0.27 | -0.49 | signoff sim wakeup |
-| wakeup_noise, residual + 3 sigma (mV) | 2.60 | 2.21 | 3.43 | signoff sim wakeup |
-| wakeup_us | 150.51 | 150.51 | 150.51 | signoff sim wakeup |
-| pm_soft (deg) | 73.8 | 76.9 | 71.9 | signoff sim stab |
-| idd (uA), ipd (nA) | 11.46, 3.31 | 11.43, 3.07 | 11.43, 3.81 | signoff sim power |
+Figures of the committed cell, with A1 simulated from its extraction and the other blocks from
+their schematics (`signoff sim signoff/juramp.toml wakeup --corner C --samples 0`, and stab):
 
-The wake-up's residual, tau_x, pm_soft and the frozen-charge estimate depend on A1's follower
-bandwidth (the SOFT loop's envelope is set by A1's GBW over the noise gain), and so does the
-choice of fs_count and the SOFT length. They were tuned on today's A1 and must be rerun with the
-current-mirror OTA.
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| tau_m = R_m C_f (us) | 9.81 | 10.86 | 8.77 |
+| relaxation of the charge on x in SOFT, tau_x (us) | 11.79 | 12.74 | 10.90 |
+| SOFT state's own frozen charge (mVrms) | 0.809 | 0.631 | 1.102 |
+| charge frozen when S2 opens, before SOFT (mVrms) | 2.28 | 1.65 | 3.53 |
+| frozen-charge estimate (mVrms) | 0.810 | 0.632 | 1.102 |
+| residual (mV) | +0.20 | -0.30 | -0.08 |
+| wakeup_noise, residual + 3 sigma (mV) | 2.63 | 2.20 | 3.39 |
+| wakeup_us | 150.51 | 150.51 | 150.51 |
+| wakeup_gmin_shift_mv | -0.009 | -0.327 | -0.0001 |
+| pm_soft (deg) | 70.0 | 72.9 | 66.1 |
+
+**With the drawn A1, wakeup_noise read 6.01 mV at ff_hot.** The previous cell (two 1/4 devices in
+series, 30-finger replica) gave a residual of -2.33 mV, a SOFT-state frozen charge of 1.18 mVrms
+and tau_x = 23.8 us at ff_hot (3.08 mV at tt; signoff sim wakeup on main's cell). The three parts
+below were found by rerunning the bench's transient at ff_hot with x, s, the pseudo-resistors'
+wells and S3's middle node saved, and by an .ac sweep of the tau_x probe. Together they moved
+ff_hot to 3.39 mV.
+
+**The transient began from an operating point that no wake-up has.** At the transient's first
+.op the sequencer's outputs are still low, so the channel is unbiased and unparked (out 1.40 V, x
+1.09 V at ff_hot). Parking then left the wells of R_f and R_eq 0.22 and 0.35 V above x and s, and
+they leaked picoamperes into both nodes for milliseconds: out drifted -1.5 mV in RECORD. An OFF
+state .op failed gmin and source stepping at ss_cold (ground on vss or on the reference, with or
+without the fine tolerances). Fix: the transient takes the recording state's .op (V_DC's, which
+converges at every corner) as its initial conditions, so the channel powers down from a settled
+recording state. In a scratch deck at ff_hot, where the OFF state's .op converges, initial
+conditions from it took the residual with the old S3 to -1.24 mV.
+
+**The tau_x probe at 10 Hz measured the servo at ff_hot.** There f_low is about 30 Hz, and Q_X per
+injected current rose from a plateau of 9.3 us (100 Hz to 3 kHz) to 23.8 us at 10 Hz (.ac from 1 Hz
+to 1 MHz on the SOFT state). The SOFT state lasts 56 us, which the servo does not reach. Fix: the
+probe runs at 1 kHz.
+
+**S3's gate edge kicked its middle node.** When fs_m fell, the node between the two 1/4 devices
+jumped by +266 mV and decayed over hundreds of microseconds, while out moved -0.5 mV after S3
+opened. Fix: one 1/8 device. Alone it moved out by -0.78 mV after opening (0.48 fC into x at
+ff_hot, signoff sim wakeup), so the dummy on fs_m was added. It takes back more than S3 gives, which
+leaves the residual within 0.3 mV at every corner above.
+
+**tau_m raised toward the top of its range.** The SOFT state's frozen charge falls as tau_m rises,
+and ss_cold sets the limit of 12 us, so the spread across corners decides the figure at ff_hot.
+SOFT-state .op decks with each corner's signoff header and .spiceinit gave tau_m at tt / ss_cold /
+ff_hot of 8.34 / 9.58 / 7.19 us for two 1/4 devices with 30 replica fingers of 1/4, 10.47 / 12.56 /
+8.75 for one 1/8 against 36 fingers of 1/4, 9.44 / 13.51 / 6.99 for one 0.42/4 against 60 such
+fingers, and 7.18 / 7.97 / 6.48 for one 1/8 against 60 fingers of 1/8. Replica and switch of the
+same 1/8 geometry track best. 88 fingers give 9.81 / 11.01 / 8.77 us there (9.81 / 10.86 / 8.77 in
+the wakeup bench).
 
 **R_m tuned outside signoff read three times low.** A deck run by hand without the run's
 .spiceinit (ngspice's HSPICE mode, ngbehavior=hsa) gave R_m = 11.9 Mohm at tt, but the same
@@ -344,11 +382,11 @@ operating point if out is more than 20 mV from V_DC.
 together, yet the SOFT state's .noise read 0.06 mVrms, since x is then already isolated in SOFT and
 holds the charge frozen when S2 opened. Fix: the bench adds the RELEASE state's frozen charge
 (2.29 / 1.65 / 3.55 mVrms), decayed over SOFT's measured length by exp(-T_soft / tau_x), with
-tau_x from an .ac probe current into x. The fault then reads 7.1 mV at tt and 11.7 mV at ff_hot
-(signoff sim wakeup on a patched copy); at ss_cold its SOFT operating point, with x floating, falls
-back to a transient one, so the bench gives no figure there.
+tau_x from an .ac probe current into x. The fault then read 7.1 mV at tt and 11.7 mV at ff_hot
+(signoff sim wakeup on a patched copy, first A1); at ss_cold its SOFT operating point, with x
+floating, fell back to a transient one, so the bench gave no figure there. FAULT_FIGURES
 
-**fs_count re-derived at ss_cold.** With BIAS = 8, RELEASE = 4 and SOFT = 56, fs_count = 64 left a
+**fs_count re-derived at ss_cold.** On the first A1, with BIAS = 8, RELEASE = 4 and SOFT = 56, fs_count = 64 left a
 residual of -1.73 mV at ss_cold (3.67 mV with the noise), 80 left -0.27 mV and 100 +0.44 mV
 (signoff sim wakeup at ss_cold). 80 is used. At ss_cold vbp is within 1 mV of its final value 5.3 us
 after en rises and vcn within 1 mV at 6.0 us (the wakeup transient with both lines saved), so
