@@ -304,23 +304,28 @@ their schematics (`signoff sim signoff/juramp.toml wakeup --corner C --samples 0
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| tau_m = R_m C_f (us) | 9.81 | 10.86 | 8.77 |
-| relaxation of the charge on x in SOFT, tau_x (us) | 11.79 | 12.74 | 10.90 |
-| SOFT state's own frozen charge (mVrms) | 0.809 | 0.631 | 1.102 |
+| tau_m = R_m C_f (us) | 9.82 | 11.22 | 8.77 |
+| relaxation of the charge on x in SOFT, tau_x (us) | 11.79 | 13.11 | 11.18 |
+| SOFT state's own frozen charge (mVrms) | 0.809 | 0.625 | 1.102 |
 | charge frozen when S2 opens, before SOFT (mVrms) | 2.28 | 1.65 | 3.53 |
-| frozen-charge estimate (mVrms) | 0.810 | 0.632 | 1.102 |
+| frozen-charge estimate (mVrms) | 0.810 | 0.625 | 1.102 |
 | residual (mV) | +0.20 | -0.30 | -0.08 |
-| wakeup_noise, residual + 3 sigma (mV) | 2.63 | 2.20 | 3.39 |
+| wakeup_noise, residual + 3 sigma (mV) | 2.63 | 2.18 | 3.39 |
 | wakeup_us | 150.51 | 150.51 | 150.51 |
 | wakeup_gmin_shift_mv | -0.009 | -0.327 | -0.0001 |
 | pm_soft (deg) | 70.0 | 72.9 | 66.1 |
+| planted fault fault_settle_slip, wakeup_noise (mV) | 6.67 | 4.87 | 11.23 |
+
+MISMATCH_LINE
+The planted fault is caught at tt and ff_hot. At ss_cold the charge frozen when S2 opens is the
+smallest of the three corners, and the fault's figure stays under the limit there.
 
 **With the drawn A1, wakeup_noise read 6.01 mV at ff_hot.** The previous cell (two 1/4 devices in
 series, 30-finger replica) gave a residual of -2.33 mV, a SOFT-state frozen charge of 1.18 mVrms
-and tau_x = 23.8 us at ff_hot (3.08 mV at tt; signoff sim wakeup on main's cell). The three parts
-below were found by rerunning the bench's transient at ff_hot with x, s, the pseudo-resistors'
-wells and S3's middle node saved, and by an .ac sweep of the tau_x probe. Together they moved
-ff_hot to 3.39 mV.
+and tau_x = 23.8 us at ff_hot (3.08 mV at tt; signoff sim wakeup on main's cell). The notes
+below trace it, from reruns of the bench's transient at ff_hot with x, s, the pseudo-resistors'
+wells and S3's middle node saved, and from an .ac sweep of the tau_x probe. With every fix below,
+ff_hot reads 3.39 mV.
 
 **The transient began from an operating point that no wake-up has.** At the transient's first
 .op the sequencer's outputs are still low, so the channel is unbiased and unparked (out 1.40 V, x
@@ -334,8 +339,16 @@ conditions from it took the residual with the old S3 to -1.24 mV.
 
 **The tau_x probe at 10 Hz measured the servo at ff_hot.** There f_low is about 30 Hz, and Q_X per
 injected current rose from a plateau of 9.3 us (100 Hz to 3 kHz) to 23.8 us at 10 Hz (.ac from 1 Hz
-to 1 MHz on the SOFT state). The SOFT state lasts 56 us, which the servo does not reach. Fix: the
-probe runs at 1 kHz.
+to 1 MHz on the SOFT state). The SOFT state lasts 56 us, which the servo does not reach. A probe
+at 1 kHz read the planted fault's isolated x as 158 us, 1 / (2 pi f) of a bare capacitor, and
+bled away 30 % of its frozen charge (signoff sim wakeup on the patched copy, ff_hot). Fix: the
+probe runs at 100 Hz, where the plateau reads within 3 % and an isolated x reads 1.6 ms.
+
+**The planted fault's SOFT state had no operating point at ss_cold.** With x driven by nothing
+in SOFT, the noise deck's .op fell back to a transient one with the ground on vss. Fix: the
+noise deck takes the reference-grounded rig and the fine tolerances of the V_DC pair, and the
+fault's SOFT .op then converged at ss_cold (a scratch copy of its deck). tau_m at ss_cold moved
+from 10.86 to 11.22 us with it.
 
 **S3's gate edge kicked its middle node.** When fs_m fell, the node between the two 1/4 devices
 jumped by +266 mV and decayed over hundreds of microseconds, while out moved -0.5 mV after S3
@@ -349,8 +362,8 @@ SOFT-state .op decks with each corner's signoff header and .spiceinit gave tau_m
 ff_hot of 8.34 / 9.58 / 7.19 us for two 1/4 devices with 30 replica fingers of 1/4, 10.47 / 12.56 /
 8.75 for one 1/8 against 36 fingers of 1/4, 9.44 / 13.51 / 6.99 for one 0.42/4 against 60 such
 fingers, and 7.18 / 7.97 / 6.48 for one 1/8 against 60 fingers of 1/8. Replica and switch of the
-same 1/8 geometry track best. 88 fingers give 9.81 / 11.01 / 8.77 us there (9.81 / 10.86 / 8.77 in
-the wakeup bench).
+same 1/8 geometry track best. 88 fingers give 9.81 / 11.01 / 8.77 us there, and 9.82 / 11.22 / 8.77 us in
+the wakeup bench. The SOFT state's frozen charge at ff_hot fell from 1.18 to 1.10 mVrms.
 
 **R_m tuned outside signoff read three times low.** A deck run by hand without the run's
 .spiceinit (ngspice's HSPICE mode, ngbehavior=hsa) gave R_m = 11.9 Mohm at tt, but the same
@@ -384,7 +397,8 @@ holds the charge frozen when S2 opened. Fix: the bench adds the RELEASE state's 
 (2.29 / 1.65 / 3.55 mVrms), decayed over SOFT's measured length by exp(-T_soft / tau_x), with
 tau_x from an .ac probe current into x. The fault then read 7.1 mV at tt and 11.7 mV at ff_hot
 (signoff sim wakeup on a patched copy, first A1); at ss_cold its SOFT operating point, with x
-floating, fell back to a transient one, so the bench gave no figure there. FAULT_FIGURES
+floating, fell back to a transient one, so the bench gave no figure there. The figures of the
+fault on the present cell are in the table above.
 
 **fs_count re-derived at ss_cold.** On the first A1, with BIAS = 8, RELEASE = 4 and SOFT = 56, fs_count = 64 left a
 residual of -1.73 mV at ss_cold (3.67 mV with the noise), 80 left -0.27 mV and 100 +0.44 mV
