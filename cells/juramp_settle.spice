@@ -43,11 +43,11 @@ xmp2p vi park_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.121
 
 * S3: R_m across C_f, out to x
 * one lvt PMOS 1/8 in weak inversion at the replica's V_SG, so R_m is U_T over the replica's
-* current per finger, whatever the threshold; a single device leaves no floating middle node for
-* the gate's turn-off edge to kick; well on vref keeps the x-side junction at zero bias
+* current per finger, whatever the threshold; one device leaves no middle node for the gate's
+* edge to kick; well on vref keeps the x-side junction at zero bias
 xms3 out gm x vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* dummy on x, turned on by fs_m's fall as S3 turns off, takes back the charge that S3's gate
-* edge couples into x
+* dummy on x, turned on by fs_m's fall as S3 turns off, draws back the charge that S3's gate
+* edge pushes into x
 xms3d x fs_m x vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * S3 gate drive
@@ -57,7 +57,7 @@ xms3u gm fs_m vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 
 * R_m replica
 * 88 fingers of S3's 1/8 device, diode-connected, source and well on vref; the finger count
-* sets tau_m, and the switch's own length keeps its drain-induced shift the same as S3's
+* sets tau_m, and the common geometry keeps R_m tracking across corners
 xmr3 g g vref vref sky130_fd_pr__pfet_01v8_lvt w=88 l=8 nf=88 ad=12.76 as=13.05 pd=113.5 ps=116.1
 * replica current from the vbp line, turned round by an NMOS mirror; vbp parks at vdd in
 * power-down, so the replica then draws nothing
