@@ -316,7 +316,8 @@ their schematics (`signoff sim signoff/juramp.toml wakeup --corner C --samples 0
 | pm_soft (deg) | 70.0 | 72.9 | 66.1 |
 | planted fault fault_settle_slip, wakeup_noise (mV) | 6.67 | 4.87 | 11.23 |
 
-MISMATCH_LINE
+In ten fixed-seed mismatch samples at tt (signoff sim wakeup --corner tt) wakeup_noise reads 2.54
+to 2.70 mV and tau_m 8.70 to 10.82 us.
 The planted fault is caught at tt and ff_hot. At ss_cold the charge frozen when S2 opens is the
 smallest of the three corners, and the fault's figure stays under the limit there.
 
