@@ -317,7 +317,8 @@ their schematics (`signoff sim signoff/juramp.toml wakeup --corner C --samples 0
 | planted fault fault_settle_slip, wakeup_noise (mV) | 6.67 | 4.87 | 11.23 |
 
 In ten fixed-seed mismatch samples at tt (signoff sim wakeup --corner tt) wakeup_noise reads 2.54
-to 2.70 mV and tau_m 8.70 to 10.82 us.
+to 2.70 mV and tau_m 8.70 to 10.82 us; at ff_hot (--corner ff_hot) 3.26 to 3.55 mV and 7.86 to
+9.58 us.
 The planted fault is caught at tt and ff_hot. At ss_cold the charge frozen when S2 opens is the
 smallest of the three corners, and the fault's figure stays under the limit there.
 
