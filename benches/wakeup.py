@@ -1,4 +1,4 @@
-"""wakeup: the wake-up bench, a command bench (its .op and its d_cosim transient share no deck).
+"""wakeup: the wake-up bench, a command bench (its operating points and its d_cosim transient share no deck).
 
 signoff runs it once a corner from the project's root with SIGNOFF_HEADER (models, corner,
 options), SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR (its run folder). Three ngspice runs:
@@ -7,16 +7,18 @@ options), SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR (its run folder). Thr
           simulator's ground on the reference (benches/rig_vref.inc) and fine tolerances; the
           same .op with gmin ten times lower, 1e-18 S against the configured 1e-17 (design review R1);
           |gain| at 1 kHz, recording; C_f and C_el as the models give them at the corner
-  noise   the sampled-noise estimate: the rms from 1 Hz to 1 GHz of the charge on x that S3's
-          opening freezes, referred to out: Q_X / C_f = (C_el / C_f) v(x, el_i) + v(x, out),
-          summed by two bench-side VCVS. .noise of the SOFT state (park 0, fs_r 0, fs_c 0,
-          fs_m 1) gives SOFT's own part; .noise of the RELEASE state (fs_c 1) the charge frozen
-          when S2 opens, which SOFT bleeds away as exp(-T_soft / tau_x), with tau_x the charge's
-          relaxation time in SOFT (Q_X per current injected into x at 10 Hz, bench probe) and
-          T_soft from the transient. ngspice's devices are silent in a transient, so this is an
-          estimate from .noise.
-  tran    the sequencer in d_cosim wakes the channel: pd falls at T_PD after a settled
-          power-down; a 100 uV tissue step at T_STEP proves it woke (design review R6)
+  noise   on the same rig and tolerances, the sampled-noise estimate: the rms from 1 Hz to
+          1 GHz of the charge on x that S3's opening freezes, referred to out:
+          Q_X / C_f = (C_el / C_f) v(x, el_i) + v(x, out), summed by two bench-side VCVS.
+          .noise of the SOFT state (park 0, fs_r 0, fs_c 0, fs_m 1) gives SOFT's own part;
+          .noise of the RELEASE state (fs_c 1) the charge frozen when S2 opens, which SOFT
+          bleeds away as exp(-T_soft / tau_x), with tau_x the charge's relaxation time in SOFT
+          (Q_X per current injected into x at 100 Hz, bench probe) and T_soft from the
+          transient. ngspice's devices are silent in a transient, so this is an estimate from
+          .noise.
+  tran    the sequencer in d_cosim powers the channel down from the recording state of the
+          first .op (its node voltages are the initial conditions) and wakes it: pd falls at T_PD;
+          a 100 uV tissue step at T_STEP proves it woke (design review R6)
 
 then benches/measure/wake.py's definition:
   wakeup_us = max(fs_m's fall, out's last exit from V_DC +- 5 mV) - pd's fall.
@@ -43,6 +45,7 @@ T_STEP = 400e-6    # tissue step, after the wake-up window
 T_END = 480e-6
 STEP = 100e-6
 OP_BAND = 20e-3   # out in the SOFT and RELEASE operating points may sit this far from V_DC
+RIG_NODES = {"el", "el_i", "out", "vref", "vref_dut", "ibias", "en", "park", "fs_r", "fs_c", "fs_m"}
 
 ROOT = Path.cwd()
 ERRORS = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|Timestep too small|"
@@ -85,6 +88,30 @@ def value(log, name, run):
     return number
 
 
+def initial_state(log):
+    """.ic lines for the transient from the recording state's .op (print all between the start_state
+    markers, ground on the reference): every node of the channel and the rig nodes that no source
+    drives, each taken against sub, which is vss."""
+    found = re.search(r"(?ms)^start_state_begin$(.*?)^start_state_end$", log)
+    if not found:
+        raise BenchError("wakeup_op: printed no recording state for the transient's start")
+    volts = {}
+    for name, text in re.findall(r"(?m)^(\S+) = (\S+)$", found.group(1)):
+        if "#" in name or not (name in RIG_NODES or name == "sub" or name.startswith("xdut.")):
+            continue
+        try:
+            volts[name] = float(text)
+        except ValueError:
+            raise BenchError(f"wakeup_op: {name} = {text} is not a number")
+        if not math.isfinite(volts[name]):
+            raise BenchError(f"wakeup_op: {name} is not finite")
+    missing = sorted((RIG_NODES | {"sub"}) - volts.keys())
+    if missing or not any(name.startswith("xdut.") for name in volts):
+        raise BenchError(f"wakeup_op: the recording state printed no {', '.join(missing) or 'channel node'}")
+    return "\n".join(f".ic v({name})={volts[name] - volts['sub']:.9g}"
+                     for name in volts if name != "sub")
+
+
 def frozen_mvrms(soft_mv, release_mv, t_soft, tau_x):
     """The charge frozen when S3 opens: SOFT's own noise, and what is left after SOFT of the charge
     frozen when S2 opened, decayed over SOFT's length with the charge's relaxation time."""
@@ -112,6 +139,9 @@ vsig tissue vref dc 0 ac 1
 .control
 option reltol=1e-4 abstol=1e-18 vntol=1e-9
 op
+echo start_state_begin
+print all
+echo start_state_end
 let vdc_a = v(out) - v(sub)
 print vdc_a
 option gmin=1e-18
@@ -134,18 +164,13 @@ print cap_f cap_el
     cap_el = value(log, "cap_el", "wakeup_op")
     if not (0 < cap_f < cap_el):
         raise BenchError(f"wakeup_op: C_f = {cap_f:g} F and C_el = {cap_el:g} F make no amplifier")
+    # the transient starts from this recording state: at the transient's own first .op the
+    # sequencer's outputs are still low, the channel is unbiased and unparked, and the
+    # pseudo-resistors' wells were left hundreds of millivolts off, to leak into x and s for
+    # milliseconds
+    start = initial_state(log)
 
     log = ngspice(folder, "wakeup_noise", deck("wakeup: frozen charge, SOFT and RELEASE states", f"""
-ven en_d 0 {{vdd}}
-ren en_d en 1k
-vpark park_d 0 0
-rpark park_d park 1k
-vfsr fs_r_d 0 0
-rfsr fs_r_d fs_r 1k
-vfsc fs_c_d 0 0
-rfsc fs_c_d fs_c 1k
-vfsm fs_m_d 0 {{vdd}}
-rfsm fs_m_d fs_m 1k
 vsig tissue vref dc 0 ac 1
 * Q_X / C_f, summed on the bench side, and a probe that injects charge into x
 eqel qel 0 el el_i {cap_el / cap_f:.6g}
@@ -153,23 +178,25 @@ eqx qx qel el out 1
 iqx 0 el dc 0 ac 0
 .control
 * these operating points need more than the default 100 Newton steps: with 100 the SOFT state's
-* at tt and the RELEASE state's at ss_cold fell back to transient ones 0.13-0.48 V off V_DC
-option itl1=3000
+* at tt and the RELEASE state's at ss_cold fell back to transient ones 0.13-0.48 V off V_DC; with
+* the ground on vss an x that nothing drives in SOFT did so at ss_cold
+option itl1=3000 reltol=1e-4 abstol=1e-18 vntol=1e-9
+alter @vfsm[dc] = {vdd:.6g}
 op
-let out_soft = v(out)
+let out_soft = v(out) - v(sub)
 print out_soft
-let gds_a = @m.xdut.xsettle.xms3a.msky130_fd_pr__pfet_01v8_lvt[gds]
-let gds_b = @m.xdut.xsettle.xms3b.msky130_fd_pr__pfet_01v8_lvt[gds]
-let rm_ohm = (1 / gds_a) + (1 / gds_b)
-print gds_a gds_b rm_ohm
+let rm_ohm = 1 / @m.xdut.xsettle.xms3.msky130_fd_pr__pfet_01v8_lvt[gds]
+print rm_ohm
 noise v(qx) vsig dec 20 1 1g
 setplot noise2
 let qx_soft = onoise_total
 print qx_soft
-* relaxation time of the charge on x in SOFT: Q_X per injected current at 10 Hz
+* relaxation time of the charge on x in SOFT: Q_X per injected current at 100 Hz, above the
+* servo's corner, which at ff_hot lengthens it at 10 Hz, yet low enough that an x with no path
+* to out reads milliseconds
 alter @vsig[acmag] = 0
 alter @iqx[acmag] = 1
-ac lin 1 10 10
+ac lin 1 100 100
 let tau_x = mag(v(qx)) * {cap_f:.6g}
 print tau_x
 * RELEASE: the charge that SOFT must bleed away
@@ -177,12 +204,12 @@ alter @iqx[acmag] = 0
 alter @vsig[acmag] = 1
 alter @vfsc[dc] = {vdd:.6g}
 op
-let out_release = v(out)
+let out_release = v(out) - v(sub)
 print out_release
 noise v(qx) vsig dec 20 1 1g
 let qx_release = onoise_total
 print qx_release
-.endc"""))
+.endc""", rig="rig_vref.inc"))
     soft_mv = value(log, "qx_soft", "wakeup_noise") * 1e3
     release_mv = value(log, "qx_release", "wakeup_noise") * 1e3
     tau_x = value(log, "tau_x", "wakeup_noise")
@@ -193,11 +220,13 @@ print qx_release
             raise BenchError(f"wakeup_noise: out = {out:.4g} V in the {state.upper()} state's operating point, "
                              f"{(out - vdc) * 1e3:.3g} mV from V_DC: a false operating point")
 
+
     seq = (ROOT / "benches/seq.inc").read_text().replace("$ROOT", str(ROOT))
     ngspice(folder, "wakeup_tran", deck("wakeup: sequencer in d_cosim wakes the channel", seq + f"""
 vpd pd_s 0 pwl(0 {{vdd}} {T_PD} {{vdd}} {T_PD + 5e-9} 0)
 rpd pd_s pd 1k
 vsig tissue vref pwl(0 0 {T_STEP} 0 {T_STEP + 1e-6} {STEP})
+{start}
 .control
 tran 0.1u {T_END}
 set wr_singlescale

@@ -57,3 +57,51 @@ def test_frozen_parts_are_not_swapped():
 def test_frozen_rejects_garbage(args):
     with pytest.raises(wakeup.BenchError):
         wakeup.frozen_mvrms(*args)
+
+
+
+START_LOG = """op
+start_state_begin
+el = 1.0e-05
+el_i = 0.0
+en = 9.0e-01
+en_d = 9.0e-01
+fs_c = -9.0e-01
+fs_m = -9.0e-01
+fs_r = -9.0e-01
+park = -9.0e-01
+ibias = -8.996e-01
+out = 2.0e-04
+sub = -9.0e-01
+vdd = 9.0e-01
+vref = 0.0
+vref_dut = 0.0
+m.xdut.xa1.x1.msky130_fd_pr__pfet_01v8_lvt#body = 1.78e-01
+xdut.xrf.m = -5.7e-04
+vsupp#branch = -1.2e-08
+start_state_end
+out = 5.0
+"""
+
+
+def test_initial_state_takes_the_channel_and_undriven_rig_nodes_against_vss():
+    lines = wakeup.initial_state(START_LOG).splitlines()
+    # the reference-grounded rig: every voltage is taken against sub (vss), 0.9 V below ground
+    assert ".ic v(xdut.xrf.m)=0.89943" in lines
+    assert ".ic v(out)=0.9002" in lines
+    assert ".ic v(en)=1.8" in lines and ".ic v(park)=0" in lines
+    # sources, their drive nodes, sub itself, device-internal nodes and branch currents stay free
+    for name in ("vdd", "en_d", "sub", "body", "branch"):
+        assert not any(name in line for line in lines)
+    assert len(lines) == 12
+
+
+@pytest.mark.parametrize("log", ["", START_LOG.replace("start_state_end", "end"),
+                                 START_LOG.replace("out = 2.0e-04\n", ""),
+                                 START_LOG.replace("sub = -9.0e-01\n", ""),
+                                 START_LOG.replace("xdut.xrf.m = -5.7e-04\n", ""),
+                                 START_LOG.replace("out = 2.0e-04", "out = garbage"),
+                                 START_LOG.replace("out = 2.0e-04", "out = nan")])
+def test_initial_state_missing_or_garbled_fails(log):
+    with pytest.raises(wakeup.BenchError):
+        wakeup.initial_state(log)
