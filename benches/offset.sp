@@ -11,18 +11,37 @@ vsig tissue vref dc 0
 iinj_s 0 xdut.s dc 0 ac 0
 iinj_x 0 el dc 0 ac 0
 
+* start the tera-ohm nodes at the reference. From a plain start some mismatch samples at ss_cold
+* failed gmin and source stepping and took the transient op, which ends with the servo still
+* slewing (out at the rail), not at a dc solution
+.nodeset v(out)=0 v(el)=0 v(xdut.s)=0 v(xdut.vi)=0 v(xdut.xreq.m)=0 v(xdut.xrf.m)=0
+
 .control
 option reltol=1e-4 abstol=1e-18 vntol=1e-9
 op
 let offset_mv = (v(out) - v(vref_dut)) * 1000
 let drop_mv = (v(out) - v(xdut.s)) * 1000
 let out_a = v(out)
+let a1_in_mv = (v(xdut.vi_a1) - v(el)) * 1000
+let a2_in_mv = (v(vref_dut) - v(xdut.s)) * 1000
+
+* both amplifiers' inputs balanced, or the .op is no dc solution
+if abs(a1_in_mv) > 20 or abs(a2_in_mv) > 20
+  echo "offset: no dc solution, amplifier inputs $&a1_in_mv mV and $&a2_in_mv mV apart"
+  quit
+end
 print offset_mv drop_mv
 
 * design review R1
 option gmin=1e-18
 op
 let gmin_shift_mv = (v(out) - op1.out_a) * 1000
+let a1_in_mv = (v(xdut.vi_a1) - v(el)) * 1000
+let a2_in_mv = (v(vref_dut) - v(xdut.s)) * 1000
+if abs(a1_in_mv) > 20 or abs(a2_in_mv) > 20
+  echo "offset: no dc solution at gmin 1e-18, amplifier inputs $&a1_in_mv mV and $&a2_in_mv mV apart"
+  quit
+end
 print gmin_shift_mv
 
 * out's shift per fA into S, then into X: the dc transimpedance from an .ac at 1 nHz, where C_I
@@ -30,6 +49,12 @@ print gmin_shift_mv
 * and fell back to its transient op)
 option gmin=1e-17
 op
+let a1_in_mv = (v(xdut.vi_a1) - v(el)) * 1000
+let a2_in_mv = (v(vref_dut) - v(xdut.s)) * 1000
+if abs(a1_in_mv) > 20 or abs(a2_in_mv) > 20
+  echo "offset: no dc solution before the .ac, amplifier inputs $&a1_in_mv mV and $&a2_in_mv mV apart"
+  quit
+end
 alter iinj_s acmag=1
 ac lin 1 1n 1n
 let shift_s_mv_per_fa = real(v(out)) * 1e-12
