@@ -10,8 +10,8 @@
 xm1 a a m m sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=1.17 as=0.12 pd=16.02 ps=1.42
 * b side: four 6.55 um fingers. the well's leakage reaches the well through this junction, so its
 * size sets b - a at rest
-* the wider gate ties the well to b's swing, so that under a tone the a side rectifies against the
-* b side and the net current into a stays near zero (0.42 um left the well charged to b's peaks)
+* its wider gate ties the well to part of b's swing, so that under a tone the a side's rectified
+* current cancels the b side's. the cancellation rests on the well's area below
 xm2 b b m m sky130_fd_pr__pfet_01v8 w=1.2 l=2 nf=1 ad=4.05 as=0.348 pd=55.0 ps=2.98
 
 * shared well to substrate, 3.6 x 7.8 um

@@ -218,24 +218,30 @@ figure at ff_hot is over the 5.0 target. pm_opamp at ff_hot is 55 deg (A1's + ga
 Both pseudo-resistors have their wells on the middle node m, one well shared by the two devices,
 with the kit's nwell-to-substrate diode drawn in at the well's estimated area (28 um^2, 22.8 um
 perimeter). The element conducts through its drain junctions, so each drain is a comb of 0.15 um
-p+ fingers: two of 3.5 um on the a side (S or X), four of 6.55 um on the b side (out). The cell
-has a vss pin for the well diode. Figures of the final cell (signoff sim pseudores, offset, dcwalk,
-ac, noise, stab at each corner, schematic):
+p+ fingers: two of 3.5 um on the a side (S or X), four of 6.55 um on the b side (out). The a-side
+device is 0.42/2 and the b-side device 1.2/2, whose gate area ties the well to part of out's swing
+(below). R_f and R_eq are the same cell. The cell has a vss pin for the well diode. Figures of the
+final cell, with the channel benches on the extracted A1 and every other block schematic (signoff
+sim pseudores, offset with 30 samples, dcwalk, ac, noise, thd, stab, wakeup at each corner; the
+pseudores bench simulates the element alone):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| R at +-10 mV (Gohm) | 5221 | 1.92e5 | 49.9 |
-| I-V symmetry at +-0.3 V | 1.58 | 1.23 | 2.34 |
-| coupling b to a at 1 kHz (fF) | 1.79 | 1.80 | 1.62 |
-| out - S, channel (mV) | 0.178 | 0.419 | 0.747 |
-| gmin shift (mV) | -0.009 | -0.327 | -0.0001 |
-| out per fA into S (mV) | -5.21 | -169 | -0.050 |
-| out per fA into X (mV) | -0.0002 | -0.006 | -0.000002 |
-| dc_walk (mV) | -0.83 | -0.34 | +0.80 |
-| f_low (Hz) | 0.250 | 0.0055 | 30.8 |
-| gain (dB) | 40.35 | 39.35 | 40.92 |
-| noise (uVrms) | 4.26 | 4.38 | 4.84 |
-| pm_servo (deg) | 101.4 | 102.9 | 100.2 |
+| R at +-10 mV (Gohm) | 5238 | 1.92e5 | 50.1 |
+| I-V symmetry at +-0.3 V | 1.42 | 1.02 | 2.23 |
+| coupling b to a at 1 kHz (fF) | 2.22 | 2.27 | 1.99 |
+| out - S, channel (mV) | 0.181 | 0.425 | 0.757 |
+| gmin shift, offset bench (mV) | -0.0095 | -0.331 | -0.0001 |
+| offset, mean -/+ 3 sigma of 30 samples (mV) | -0.59, 1.32 | -0.31, 1.60 | -0.04, 1.87 |
+| out per fA into S (mV) | -5.25 | -194 | -0.051 |
+| out per fA into X (mV) | -0.0002 | -0.0065 | -0.000002 |
+| dc_walk (mV) | -0.40 | +0.31 | +0.06 |
+| f_low (Hz) | 0.261 | 0.0058 | 33.8 |
+| gain (dB) | 40.68 | 39.71 | 41.69 |
+| noise (uVrms) | 4.77 | 4.29 | 5.59 |
+| thd at 0.3 V (%) | 0.072 | 0.079 | 0.259 |
+| pm_servo (deg) | 101.4 | 102.5 | 100.3 |
+| gmin shift, wakeup bench (mV) | -0.0095 | -0.331 | -0.0001 |
 
 **The kit's pd2nw subcircuit cannot carry femtoamperes in ngspice.** A 21.6 um^2 well diode
 reversed by 0.6 V read 1.907 uA at tt (2^-19 A, a step of the solver), and behind 1 Gohm a
@@ -279,9 +285,37 @@ worse (-0.98 mV).
 of about A f_low / f at out that decays with 1 / (2 pi f_low); with windows at 1-3 and 18-20 ms it
 gave +1.25 mV at ff_hot (f_low 19 Hz). A tone starting at its peak moved out by +213 mV at tt, a
 step through the amplifier. Fix: the windows are 40-42 and 58-60 ms (at most 0.16 mV for any
-f_low). The tone is rescaled from a 3 ms run because A1 compresses; out's amplitude still reaches
-only 0.27-0.28 V. dc_walk and the mean's shift against the operating point (dc_shift_mv, -4.2 /
-+29 / -9.7 mV) depend on today's A1, whose distortion sets the latter.
+f_low). The tone is rescaled from a 3 ms run because the first cut's A1 compressed it to
+0.27-0.28 V. The drawn A1 reaches 0.300 V at every corner (out_amp_v of the dcwalk bench).
+
+**With the drawn A1 the walk at tt was -1.81 mV.** The full 0.3 V swing pumped the well harder
+than the first cut's 0.27 V (dcwalk at tt, extracted A1). Two scratch copies of the channel, each
+with one element replaced by a linear resistor of its rest value (5.2 Tohm), split the walk into
+-1.51 mV from R_eq and -0.21 mV from R_f, close to the ratio of 113 / C_I to 1 / C_f. Element
+decks with the run's header and .spiceinit (a held on 2 pF, b driven with the tone) showed the
+well sitting 110 mV above a at tt and 7.8 fA flowing into a, about the a-side junction's
+saturation current. A smaller a-side junction cut that current at tt but raised R at ff_hot, where
+the slower servo then let the rectified current through (+3.4 mV for a quarter of the junction,
+estimated from the element decks' current and R, and an I-V symmetry of 5.4 there). Fix: the b-side device's gate area couples the well to
+out, so the well follows part of the swing and the a side rectifies against the b side. dc_walk
+at tt and ss_cold for a b-side width of 1.0, 1.2 and 1.25 um was -0.93 / -0.52, -0.40 / +0.31 and
+-0.25 / +0.43 mV, and 1.5 um gave +0.54 mV at tt (dcwalk, extracted A1). 1.2 um balances the two
+corners, and ff_hot reads +0.06 mV because its servo settles within the first window. The
+junctions, R, the rest drop and the gmin shift are unchanged; the symmetry improved and the
+coupling rose by about 0.4 fF. Note that the cancellation rests on the well's capacitance to the
+substrate against the two gates, so the drawn well must keep its estimated area.
+
+**An offset sample at ss_cold took the transient operating point.** In the first .op of sample 1
+at ss_cold gmin and source stepping failed and ngspice's transient op ended with out at the rail,
+S 237 mV and X 471 mV off their amplifiers' other inputs (offset, 30 samples, ss_cold, extracted
+A1, the 0.42 um b-side device). That state is no dc solution. A .nodeset at that state, or at the
+reference, made the same .op converge to out 0.19 mV above vref, and the R1 rerun at gmin 1e-18
+converged from a plain start, so the failure is numerical and not a second state of the servo.
+Fix: the offset bench sets out,
+X, S, vi and both wells to the reference with a .nodeset, and after each .op it refuses the run
+(no figure) when either amplifier's inputs are more than 20 mV apart. With the old cell and no
+.nodeset, sample 1 now prints no figure. No .op fell back in 30 samples at tt, ss_cold and ff_hot
+(offset, the run logs).
 
 ## Second cut: the settle network and the sequencer (issue 6)
 
