@@ -242,6 +242,7 @@ pseudores bench simulates the element alone):
 | thd at 0.3 V (%) | 0.072 | 0.079 | 0.259 |
 | pm_servo (deg) | 101.4 | 102.5 | 100.3 |
 | gmin shift, wakeup bench (mV) | -0.0095 | -0.331 | -0.0001 |
+| wake-up residual (mV) | -0.52 | -1.27 | -3.40 |
 
 **The kit's pd2nw subcircuit cannot carry femtoamperes in ngspice.** A 21.6 um^2 well diode
 reversed by 0.6 V read 1.907 uA at tt (2^-19 A, a step of the solver), and behind 1 Gohm a
@@ -316,6 +317,19 @@ X, S, vi and both wells to the reference with a .nodeset, and after each .op it 
 (no figure) when either amplifier's inputs are more than 20 mV apart. With the old cell and no
 .nodeset, sample 1 now prints no figure. No .op fell back in 30 samples at tt, ss_cold and ff_hot
 (offset, the run logs).
+
+**The wider b-side device moved the wake-up residual at ff_hot.** With the 1.2/2 b side the
+residual read -0.52 / -1.27 / -3.40 mV against -0.51 / -1.45 / -2.33 mV with the 0.42/2 cell
+(wakeup, no samples, extracted A1), so wakeup_noise at ff_hot rose from 6.01 to 7.07 mV (limit 5,
+missed with either cell). Scratch copies with the wider device in one element only put the
+change in R_eq (-3.37 mV with it in R_eq alone, -2.35 mV with it in R_f alone). The wakeup
+transient rerun with the wells saved shows the cause in the bench's start. Its first operating
+point has out at 1.40 V and S at 1.14 V, and both wells settle there (R_eq's at 1.39 V). The 60 us
+of power-down that follow cannot discharge a well whose time constant is milliseconds at ff_hot,
+so R_eq's well still sits 0.34 V above S when S1 opens and drains into S for the rest of the run
+(out falls about 0.5 mV per 100 us with the old cell and 0.7 mV with the new one). On silicon a
+power-down between recording windows starts from wells near vref. Not fixed here because the
+wake-up bench's start is outside this block.
 
 ## Second cut: the settle network and the sequencer (issue 6)
 
