@@ -49,13 +49,17 @@ xr3b r3a r3b vss sky130_fd_pr__res_high_po w=0.5 l=48
 xr3c r3b vss vss sky130_fd_pr__res_high_po w=0.5 l=48
 xr5a s5 r5a vss sky130_fd_pr__res_high_po w=0.5 l=48
 xr5b r5a r5b vss sky130_fd_pr__res_high_po w=0.5 l=48
-xr5c r5b vss vss sky130_fd_pr__res_high_po w=0.5 l=48
+xr5c r5b r5c vss sky130_fd_pr__res_high_po w=0.5 l=48
+xr5d r5c r5d vss sky130_fd_pr__res_high_po w=0.5 l=48
+xr5e r5d vss vss sky130_fd_pr__res_high_po w=0.5 l=48
 xr4a s4 r4a vss sky130_fd_pr__res_high_po w=0.5 l=48
 xr4b r4a r4b vss sky130_fd_pr__res_high_po w=0.5 l=48
 xr4c r4b vss vss sky130_fd_pr__res_high_po w=0.5 l=48
 xr6a s6 r6a vss sky130_fd_pr__res_high_po w=0.5 l=48
 xr6b r6a r6b vss sky130_fd_pr__res_high_po w=0.5 l=48
-xr6c r6b vss vss sky130_fd_pr__res_high_po w=0.5 l=48
+xr6c r6b r6c vss sky130_fd_pr__res_high_po w=0.5 l=48
+xr6d r6c r6d vss sky130_fd_pr__res_high_po w=0.5 l=48
+xr6e r6d vss vss sky130_fd_pr__res_high_po w=0.5 l=48
 xr8a vdd r8 vss sky130_fd_pr__res_high_po w=0.5 l=48
 xr8b r8 s8 vss sky130_fd_pr__res_high_po w=0.5 l=48
 xr9a vdd r9 vss sky130_fd_pr__res_high_po w=0.5 l=48
