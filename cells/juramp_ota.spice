@@ -60,9 +60,11 @@ xr6b r6a r6b vss sky130_fd_pr__res_high_po w=0.5 l=48
 xr6c r6b r6c vss sky130_fd_pr__res_high_po w=0.5 l=48
 xr6d r6c r6d vss sky130_fd_pr__res_high_po w=0.5 l=48
 xr6e r6d vss vss sky130_fd_pr__res_high_po w=0.5 l=48
-xr8a vdd r8 vss sky130_fd_pr__res_high_po w=0.5 l=48
-xr8b r8 s8 vss sky130_fd_pr__res_high_po w=0.5 l=48
-xr9a vdd r9 vss sky130_fd_pr__res_high_po w=0.5 l=48
-xr9b r9 s9 vss sky130_fd_pr__res_high_po w=0.5 l=48
+xr8a vdd r8a vss sky130_fd_pr__res_high_po w=0.5 l=48
+xr8b r8a r8b vss sky130_fd_pr__res_high_po w=0.5 l=48
+xr8c r8b s8 vss sky130_fd_pr__res_high_po w=0.5 l=48
+xr9a vdd r9a vss sky130_fd_pr__res_high_po w=0.5 l=48
+xr9b r9a r9b vss sky130_fd_pr__res_high_po w=0.5 l=48
+xr9c r9b s9 vss sky130_fd_pr__res_high_po w=0.5 l=48
 
 .ends juramp_ota
