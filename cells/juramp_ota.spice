@@ -15,7 +15,7 @@ xmd1 tail inp tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1.5 nf=2 ad=11.6 as=1
 xmd2 tail inn tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1.5 nf=2 ad=11.6 as=11.6 pd=41.16 ps=41.16
 
 * nmos mirror, inp side: sinks from out
-* weak inversion, degenerated below; 40/5 trades 1/f against the follower's phase margin at ss_cold
+* weak inversion, degenerated below; 40/5 trades 1/f against the follower's phase margin
 xm3 d1 d1 s3 vss sky130_fd_pr__nfet_01v8 w=40 l=5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=42.32
 xm5 n5 d1 s5 vss sky130_fd_pr__nfet_01v8 w=40 l=5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=42.32
 xm7 out vcn n5 vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32
@@ -42,8 +42,10 @@ xrc dp vcp vss sky130_fd_pr__res_high_po w=0.5 l=48
 xmpd dp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * degeneration
-* one res_high_po strip size everywhere: three units under each nmos, two above each pmos,
-* which is what the swing leaves at 1.7 V (the pmos side also carries the cascode bias)
+* one res_high_po strip size everywhere. Five units under each nmos copy against three under
+* its diode, so the copies carry 0.64 of the diode current: the lower transconductance keeps the
+* settle follower's crossover clear of the servo's phase loss at the low poly corner. Three units
+* above each pmos, which the lower mirror current leaves room for.
 xr3a s3 r3a vss sky130_fd_pr__res_high_po w=0.5 l=48
 xr3b r3a r3b vss sky130_fd_pr__res_high_po w=0.5 l=48
 xr3c r3b vss vss sky130_fd_pr__res_high_po w=0.5 l=48
