@@ -33,7 +33,7 @@ cosim:
 
 layout: build/gds/juramp_ota.gds
 
-build/gds/juramp_ota.gds: layout/juramp_ota.py
+build/gds/juramp_ota.gds: layout/juramp_ota.py cells/juramp_ota.spice
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/juramp_ota.py $@
 
