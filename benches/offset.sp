@@ -17,7 +17,10 @@ iinj_x 0 el dc 0 ac 0
 .nodeset v(out)=0 v(el)=0 v(xdut.s)=0 v(xdut.vi)=0 v(xdut.xreq.m)=0 v(xdut.xrf.m)=0
 
 .control
-option reltol=1e-4 abstol=1e-18 vntol=1e-9
+* ngspice's default reltol: with the ground on the reference vntol bounds out, S and X, and
+* reltol=1e-4 sent one ss_cold mismatch sample (22) to the transient op, while at 1e-3 the other
+* samples tried read the same offset within 0.2 uV
+option reltol=1e-3 abstol=1e-18 vntol=1e-9
 op
 let offset_mv = (v(out) - v(vref_dut)) * 1000
 let drop_mv = (v(out) - v(xdut.s)) * 1000

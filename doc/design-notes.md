@@ -161,7 +161,7 @@ benches/crossings/juramp_crossings.toml BENCH --corner C --samples 0`) pm_follow
 59.3 and 73.6 deg at ff_hot_lowv, ss_cold_highv, ss_rc_low and ff_rc_high, aol_min_db 66.7, 76.2,
 69.8 and 73.1 dB, and at ff_hot_lowv noise is 5.89 uVrms and f_high 11.9 kHz.
 
-**The follower loop closes through X, so no compensation is switched in with S2.** The plan put
+**The follower loop closes through X and the servo, so no compensation is switched in with S2.** The plan put
 the settle follower's crossover at GBW, against mirror poles in the signal path (R13). In the
 channel, inn is X, behind S2's on resistance from out, and the electrode's 5 kohm and 78.5 pF hang
 on X. Above ~0.1 MHz the loop gain flattens at about Gm times 5 kohm, below one, so the loop crosses
@@ -222,8 +222,8 @@ been rerun since the mirror ratio changed (3.9 uVrms at ff_hot before it). f_hig
 The crossings' stab bench (ss_rc_low: ss, 1.7 V, 0 C, res and cap low) read pm_follow 35.9 deg at
 194 kHz, against 59.1 deg at 129 kHz at ss_cold, which differs only in the res and cap corner. A1
 is not the cause: its transconductance into a held output has -12 deg at 200 kHz at ss_rc_low and
--17 deg at ss_cold, and 49 against 47 uS (scratch .ac of A1 with its bias cell). The loop closes
-mostly through the servo into inp. Above 100 kHz A2 no longer holds s, so out reaches vi through
+-17 deg at ss_cold, and 49 against 47 uS (scratch .ac of A1 with its bias cell). Near its
+crossover the loop closes mostly through the servo into inp, not through X alone. Above 100 kHz A2 no longer holds s, so out reaches vi through
 R_fs and C_I, and vi/out flattens at -13.5 dB at ss_rc_low against -18.5 dB at ss_cold while its
 phase falls 40 deg between 100 and 300 kHz (a scratch .ac of the stab deck, follow state). Scaling
 R_fs alone to the other corner's value moved pm_follow by -5 deg at ss_cold and +10 deg at
@@ -246,9 +246,10 @@ perimeter). The element conducts through its drain junctions, so each drain is a
 p+ fingers: two of 3.5 um on the a side (S or X), four of 6.55 um on the b side (out). The a-side
 device is 0.42/2 and the b-side device 1.2/2, whose gate area ties the well to part of out's swing
 (below). R_f and R_eq are the same cell. The cell has a vss pin for the well diode. Figures of the
-final cell, with the channel benches on the extracted A1 and every other block schematic (signoff
-sim pseudores, offset with 30 samples, dcwalk, ac, noise, thd, stab, wakeup at each corner; the
-pseudores bench simulates the element alone):
+final cell, with the channel benches on the extracted A1 (mirror copies at 0.64) and every other
+block schematic, after the three second-cut branches were joined (signoff sim pseudores, offset
+with 30 samples, dcwalk, ac, noise, thd, stab, wakeup at each corner; the pseudores bench
+simulates the element alone):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -257,17 +258,17 @@ pseudores bench simulates the element alone):
 | coupling b to a at 1 kHz (fF) | 2.22 | 2.27 | 1.99 |
 | out - S, channel (mV) | 0.181 | 0.425 | 0.757 |
 | gmin shift, offset bench (mV) | -0.0095 | -0.331 | -0.0001 |
-| offset, mean -/+ 3 sigma of 30 samples (mV) | -0.59, 1.32 | -0.31, 1.60 | -0.04, 1.87 |
+| offset, mean -/+ 3 sigma of 30 samples (mV) | -0.82, 1.45 | -0.53, 1.73 | -0.27, 2.02 |
 | out per fA into S (mV) | -5.25 | -194 | -0.051 |
 | out per fA into X (mV) | -0.0002 | -0.0065 | -0.000002 |
-| dc_walk (mV) | -0.40 | +0.31 | +0.06 |
-| f_low (Hz) | 0.261 | 0.0058 | 33.8 |
-| gain (dB) | 40.68 | 39.71 | 41.69 |
-| noise (uVrms) | 4.77 | 4.29 | 5.59 |
-| thd at 0.3 V (%) | 0.072 | 0.079 | 0.259 |
-| pm_servo (deg) | 101.4 | 102.5 | 100.3 |
+| dc_walk (mV) | -0.36 | +0.27 | +0.09 |
+| f_low (Hz) | 0.259 | 0.0057 | 33.4 |
+| gain (dB) | 40.61 | 39.66 | 41.61 |
+| noise (uVrms) | 5.01 | 4.50 | 5.87 |
+| thd at 0.3 V (%) | 0.074 | 0.070 | 0.265 |
+| pm_servo (deg) | 101.4 | 102.6 | 100.2 |
 | gmin shift, wakeup bench (mV) | -0.0095 | -0.331 | -0.0001 |
-| wake-up residual (mV) | -0.52 | -1.27 | -3.40 |
+| wake-up residual (mV) | +0.22 | -0.33 | -0.003 |
 
 **The kit's pd2nw subcircuit cannot carry femtoamperes in ngspice.** A 21.6 um^2 well diode
 reversed by 0.6 V read 1.907 uA at tt (2^-19 A, a step of the solver), and behind 1 Gohm a
@@ -353,8 +354,18 @@ point has out at 1.40 V and S at 1.14 V, and both wells settle there (R_eq's at 
 of power-down that follow cannot discharge a well whose time constant is milliseconds at ff_hot,
 so R_eq's well still sits 0.34 V above S when S1 opens and drains into S for the rest of the run
 (out falls about 0.5 mV per 100 us with the old cell and 0.7 mV with the new one). On silicon a
-power-down between recording windows starts from wells near vref. Not fixed here because the
-wake-up bench's start is outside this block.
+power-down between recording windows starts from wells near vref. Fixed by the wakeup bench's
+start from the recording state's operating point (settle network notes below): with both changes
+the residual reads -0.003 mV at ff_hot (table above).
+
+**One offset sample at ss_cold still took the transient op with the mirror copies at 0.64.** With
+the .nodeset and reltol = 1e-4, sample 22 at ss_cold failed gmin and source stepping and the bench
+refused it (inputs 483 and 235 mV apart; signoff sim offset, 30 samples). gminsteps = 100,
+srcsteps = 100, itl1 = 1000, abstol = 1e-15, vntol = 1e-7 or 1e-11 and reltol = 1e-5 all failed
+the same way on that sample's deck; reltol = 1e-3, ngspice's default, converged (offset 0.32 mV).
+On the reference-grounded rig vntol bounds out, S and X: on three other ss_cold decks reltol = 1e-3
+read the offset, drop, gmin shift and shifts per fA within 0.2 uV of reltol = 1e-4. Fix: the bench
+runs at reltol = 1e-3; all 90 samples at tt, ss_cold and ff_hot converge.
 
 ## Second cut: the settle network and the sequencer (issue 6)
 
@@ -372,26 +383,31 @@ The sequencer is OFF, BIAS (8 cycles), SETTLE (fs_count), RELEASE (4), SOFT (56)
 fs_m falling at the end of SOFT. The benches use fs_count = 80, so the design wake-up is
 2.5 + 8 + 80 + 4 + 56 = 150.5 us.
 
-Figures of the committed cell, with A1 simulated from its extraction and the other blocks from
-their schematics (`signoff sim signoff/juramp.toml wakeup --corner C --samples 0`, and stab):
+Figures of the committed cell, with A1 simulated from its extraction (mirror copies at 0.64) and
+the other blocks from their schematics, after the three second-cut branches were joined (`signoff
+sim signoff/juramp.toml wakeup --corner C`, and stab):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | tau_m = R_m C_f (us) | 9.82 | 11.22 | 8.77 |
-| relaxation of the charge on x in SOFT, tau_x (us) | 11.79 | 13.11 | 11.18 |
-| SOFT state's own frozen charge (mVrms) | 0.809 | 0.625 | 1.102 |
-| charge frozen when S2 opens, before SOFT (mVrms) | 2.28 | 1.65 | 3.53 |
-| frozen-charge estimate (mVrms) | 0.810 | 0.625 | 1.102 |
-| residual (mV) | +0.20 | -0.30 | -0.08 |
-| wakeup_noise, residual + 3 sigma (mV) | 2.63 | 2.18 | 3.39 |
+| relaxation of the charge on x in SOFT, tau_x (us) | 12.98 | 14.27 | 12.40 |
+| SOFT state's own frozen charge (mVrms) | 0.813 | 0.631 | 1.101 |
+| charge frozen when S2 opens, before SOFT (mVrms) | 1.77 | 1.33 | 2.61 |
+| frozen-charge estimate (mVrms) | 0.813 | 0.632 | 1.101 |
+| residual (mV) | +0.22 | -0.33 | -0.003 |
+| wakeup_noise, residual + 3 sigma (mV) | 2.66 | 2.23 | 3.31 |
 | wakeup_us | 150.51 | 150.51 | 150.51 |
-| wakeup_gmin_shift_mv | -0.009 | -0.327 | -0.0001 |
-| pm_soft (deg) | 70.0 | 72.9 | 66.1 |
+| wakeup_gmin_shift_mv | -0.010 | -0.331 | -0.0001 |
+| pm_soft (deg) | 63.4 | 66.6 | 59.9 |
 | planted fault fault_settle_slip, wakeup_noise (mV) | 6.67 | 4.87 | 11.23 |
 
-In ten fixed-seed mismatch samples at tt (signoff sim wakeup --corner tt) wakeup_noise reads 2.54
-to 2.70 mV and tau_m 8.70 to 10.82 us; at ff_hot (--corner ff_hot) 3.26 to 3.55 mV and 7.86 to
-9.58 us.
+In ten fixed-seed mismatch samples (the same run) wakeup_noise reads 2.58 to 2.73 mV at tt, 2.07
+to 2.29 mV at ss_cold and 3.30 to 3.43 mV at ff_hot, and tau_m 8.88 to 10.87, 10.08 to 12.52 and
+8.01 to 9.62 us; wakeup_us is 150.51 us in every sample. The mirror copies at 0.64 lowered pm_soft
+by about 6.5 deg (70.0 / 72.9 / 66.1 deg with copies at 1). The plan bounds tau_m to 6-12 us at every corner, which
+the nominal corners meet; in mismatch one ss_cold sample reads 12.52 us, where 56 SOFT cycles are
+about 3.45 of the loop's envelopes against the plan's 3.5. That sample's residual is within
+0.41 mV, and no change is made for it.
 The planted fault is caught at tt and ff_hot. At ss_cold the charge frozen when S2 opens is the
 smallest of the three corners, and the fault's figure stays under the limit there.
 
