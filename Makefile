@@ -62,6 +62,8 @@ CROSSING_BENCHES := ac noise stab power offset psrr thd ota_ol pseudores wakeup
 crossings: setup cosim layout
 	-signoff sim benches/crossings/juramp_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	  -j 4 --samples 0 --out build/crossings
+	-signoff sim benches/crossings/juramp_ota_crossings.toml ota --corner $(CROSSINGS) \
+	  -j 4 --samples 0 --out build/crossings_ota
 	$(PYTHON) doc/crossings.py
 
 docs: layout

@@ -1,10 +1,11 @@
 """Writes doc/crossings.md from the crossings run (make crossings).
 
     signoff sim benches/crossings/juramp_crossings.toml BENCH ... --corner CROSSINGS --out build/crossings
+    signoff sim benches/crossings/juramp_ota_crossings.toml ota --corner CROSSINGS --out build/crossings_ota
     python3 doc/crossings.py
 
-It reads build/crossings/spec/values.csv and writes every row that the run measured at each
-crossing. doc/crossings.md is generated: edit this script, not it.
+It reads build/crossings/spec/values.csv and build/crossings_ota/spec/values.csv and writes every
+row that the runs measured at each crossing. doc/crossings.md is generated: edit this script, not it.
 """
 import sys
 import tomllib
@@ -13,18 +14,24 @@ from pathlib import Path
 from results import ROOT, read_values, table
 
 VALUES = ROOT / "build/crossings/spec/values.csv"
+OTA_VALUES = ROOT / "build/crossings_ota/spec/values.csv"
 CONFIG = ROOT / "benches/crossings/juramp_crossings.toml"
+OTA_LIMITS = ROOT / "signoff/juramp_ota.limits.toml"
 
 
 def main():
-    if not VALUES.exists():
-        sys.exit(f"{VALUES} is missing: run make crossings first")
+    for path in (VALUES, OTA_VALUES):
+        if not path.exists():
+            sys.exit(f"{path} is missing: run make crossings first")
     corners = [c for c in tomllib.loads(CONFIG.read_text())["corner"]]
     names = [c["name"] for c in corners]
     values = read_values(VALUES)
-    missing = [name for name in names if not any(name in got for got in values.values())]
-    if missing:
-        sys.exit(f"{VALUES} has no figure at {', '.join(missing)}")
+    ota_values = read_values(OTA_VALUES)
+    for path, got in ((VALUES, values), (OTA_VALUES, ota_values)):
+        missing = [name for name in names if not any(name in figures for figures in got.values())]
+        if missing:
+            sys.exit(f"{path} has no figure at {', '.join(missing)}")
+    ota_specs = tomllib.loads(OTA_LIMITS.read_text()).get("spec", [])
     conditions = "\n".join(f"| {c['name']} | {c['process']} | {c['vdd']} | {c['temp']} | {c.get('res', '')} | "
                            f"{c.get('cap', '')} |" for c in corners)
     text = f"""# juramp — crossings
@@ -41,6 +48,10 @@ is listed in signoff/pending or kept as a row.
 {conditions}
 
 {table(values, names, only_measured=True)}
+
+The main amplifier alone, extracted (`signoff sim benches/crossings/juramp_ota_crossings.toml ota`):
+
+{table(ota_values, names, only_measured=True, specs=ota_specs)}
 """
     (ROOT / "doc/crossings.md").write_text(text)
 

@@ -39,9 +39,9 @@ def read_values(path):
     return values
 
 
-def table(values, corners=CORNERS, only_measured=False):
+def table(values, corners=CORNERS, only_measured=False, specs=None):
     out = ["| row | limit | " + " | ".join(corners) + " | unit | from |", "|---" * (len(corners) + 4) + "|"]
-    for spec in rows():
+    for spec in specs if specs is not None else rows():
         if only_measured and spec["name"] not in values:
             continue
         got = values.get(spec["name"], {})
