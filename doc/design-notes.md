@@ -399,7 +399,7 @@ sim signoff/juramp.toml wakeup --corner C`, and stab):
 | wakeup_us | 150.51 | 150.51 | 150.51 |
 | wakeup_gmin_shift_mv | -0.010 | -0.331 | -0.0001 |
 | pm_soft (deg) | 63.4 | 66.6 | 59.9 |
-| planted fault fault_settle_slip, wakeup_noise (mV) | 6.67 | 4.87 | 11.23 |
+| planted fault fault_settle_slip, wakeup_noise (mV) | 5.44 | 3.99 | 9.41 |
 
 In ten fixed-seed mismatch samples (the same run) wakeup_noise reads 2.58 to 2.73 mV at tt, 2.07
 to 2.29 mV at ss_cold and 3.30 to 3.43 mV at ff_hot, and tau_m 8.88 to 10.87, 10.08 to 12.52 and
@@ -408,7 +408,7 @@ by about 6.5 deg (70.0 / 72.9 / 66.1 deg with copies at 1). The plan bounds tau_
 the nominal corners meet; in mismatch one ss_cold sample reads 12.52 us, where 56 SOFT cycles are
 about 3.45 of the loop's envelopes against the plan's 3.5. That sample's residual is within
 0.41 mV, and no change is made for it.
-The planted fault is caught at tt and ff_hot. At ss_cold the charge frozen when S2 opens is the
+The planted fault's figures come from `signoff run signoff/juramp.toml --only faults`. It is caught at tt and ff_hot. At ss_cold the charge frozen when S2 opens is the
 smallest of the three corners, and the fault's figure stays under the limit there.
 
 **With the drawn A1, wakeup_noise read 6.01 mV at ff_hot.** The previous cell (two 1/4 devices in
