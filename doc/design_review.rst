@@ -4,7 +4,7 @@ juramp — design review
 Every finding of the reviews of the plan and of the first cut, with its failing case, its
 severity, what was done, and the run that covers it. The reviews are those of "juramp — design
 review of the plan": R1–R11 on the plan, the second review's two cases on the plan, F1–F9 on the
-first cut, R12–R17 on the revised plan; N1–N3 were found while building the second cut. Unless a
+first cut, R12–R17 on the revised plan; N1–N5 were found while building the second cut. Unless a
 row says otherwise, figures are tt / ss_cold / ff_hot from ``signoff run signoff/juramp.toml``
 with the main amplifier extracted from its layout and every other block on the schematic
 (ngspice 45, the kit's models). Severity: high breaks a binding row or the channel's function in
@@ -26,7 +26,7 @@ silicon, medium breaks a design target or a robustness figure, low costs margin 
      - gmin = 1e-17 S; the offset bench and the wakeup bench's V_DC solve with the simulator's
        ground on the reference and fine tolerances (benches/rig_vref.inc)
      - own rows gmin_offset, gmin_wakeup (out moves < 0.5 mV when gmin drops tenfold)
-     - -0.009 / -0.33 / -0.0001 mV in both benches: met (the first cut's +1.04 mV at ss_cold was
+     - -0.010 / -0.33 / -0.0001 mV in both benches: met (the first cut's +1.04 mV at ss_cold was
        the .op's tolerance, not the circuit)
    * - R2
      - leakage into S times R_eq moves the output level
@@ -34,7 +34,7 @@ silicon, medium breaks a design target or a robustness figure, low costs margin 
      - every junction on S and X at zero bias when off (T-switches, middle nodes to vref, S3's well
        on vref); pseudo-resistor wells on its middle node with a large out-side junction
      - own row leak_drop (out - S within 2 mV, offset bench)
-     - 0.18 / 0.42 / 0.75 mV: met
+     - 0.18 / 0.42 / 0.76 mV: met
    * - R3
      - ibias has no path in power-down
      - high
@@ -46,34 +46,36 @@ silicon, medium breaks a design target or a robustness figure, low costs margin 
      - medium
      - RELEASE state between S1 and S2 (4 cycles, once SOFT follows)
      - wakeup bench at every corner
-     - residual within 1.6 mV of V_DC at every corner; the wakeup row and wakeup_noise hold it
+     - residual +0.22 / -0.33 / -0.003 mV from V_DC; the wakeup row and wakeup_noise hold it
    * - R5
      - fast-settle too short at ss_cold
      - high
      - BIAS with everything parked; S1 as kit poly R_fs in a T-switch; SETTLE re-derived at
        ss_cold (fs_count 80, design notes)
      - wakeup and pm_settle at every corner
-     - wakeup 150.5 us at every corner; pm_settle 89 / 111 / 79 deg
+     - wakeup 150.5 us at every corner; pm_settle 83 / 104 / 72 deg
    * - R6
      - the wake-up figure can't tell a channel that never wakes
      - high
      - wakeup_us = max(fs_m's fall, out's last exit from V_DC +- 5 mV) - pd's fall, no figure
        unless fs_m falls and a 100 uV tissue step then moves out by 30 dB
      - tests/test_measure_wake.py (dead channel, missing edge); fault_settle_slip
-     - the step gives 40 dB at every corner; the fault is caught by wakeup_noise
+     - the step gives 39.3-40.9 dB; the fault reads wakeup_noise 5.44 / 3.99 / 9.41 mV, caught
    * - R7
      - f_high budgeted at the wrong corner
      - medium
-     - A1's GBW set at ff_hot
+     - A1's GBW set at ff_hot; the mirror copies at 0.64 (N4) then cost bandwidth
      - ac bench; ota_ol bench's gbw_hz
-     - f_high 22.7 / 25.3 / 19.6 kHz (limit 10 kHz, plan 20 kHz: 2 % short at ff_hot)
+     - f_high 14.1 / 15.7 / 12.2 kHz, 11.9 kHz at ff 1.7 V 70 C (limit 10 kHz, under the plan's
+       20 kHz at every corner)
    * - R8
      - A1's unity-follower loop unchecked
      - high
      - the follower loop closes through X behind S2 and the electrode, so it crosses near
        0.1 MHz, below the mirror poles
      - locked row pm_follow (stab); juramp_ota's ota_pm on the extracted A1 alone
-     - pm_follow 71.7 / 59.1 / 71.3 deg (design 60: 0.9 deg short at ss_cold); ota_pm 89-96 deg
+     - pm_follow 72.8 / 67.7 / 69.2 deg, 59.3 deg at the ss res/cap-low crossing (design 60,
+       0.7 deg short there, N4); ota_pm 89.6-94.5 deg at the corners and crossings
    * - R9
      - noise sampled when S2 opens
      - high
@@ -92,7 +94,7 @@ silicon, medium breaks a design target or a robustness figure, low costs margin 
      - high
      - lvt input pairs, standard-Vt pseudo-resistor
      - ac and noise at ss_cold, f_low at ff_hot
-     - gain 39.7 dB and noise 4.29 uVrms at ss_cold; f_low 34 Hz at ff_hot: met
+     - gain 39.7 dB and noise 4.50 uVrms at ss_cold; f_low 33 Hz at ff_hot: met
    * - second review, case 1
      - noise frozen when S2 opens: residual plus 3 sigma 6.4 / 5.0 / 9.6 mV against 5 mV
      - high
@@ -111,7 +113,7 @@ silicon, medium breaks a design target or a robustness figure, low costs margin 
      - zero-bias junctions on S and X; the kit's n-well diodes drawn into the pseudo-resistor and
        the settle network; the sensitivity printed for the integrator
      - offset bench: out's shift per fA into S and into X
-     - -5.2 / -193 / -0.05 mV per fA into S, -0.0002 / -0.007 / -0.000002 into X. At ss_cold a
+     - -5.2 / -194 / -0.05 mV per fA into S, -0.0002 / -0.006 / -0.000002 into X. At ss_cold a
        femtoampere into S moves out by 0.2 V: the channel relies on the summing node's leakage
        staying in the attoamperes at 0 C, which the kit cannot show (no gate leakage). Open as a
        datasheet figure, not gated
@@ -120,37 +122,40 @@ silicon, medium breaks a design target or a robustness figure, low costs margin 
      - high
      - A1's pair wells on its tail
      - own row psrr (input-referred, 1 kHz)
-     - 75.2 / 69.7 / 68.2 dB against 60: met
+     - 78.6 / 71.0 / 66.7 dB against 60: met; 67.5 dB at ff 1.7 V 70 C
    * - F3
      - A1 was not the specified current-mirror OTA and had no swing
      - high
      - current-mirror OTA with degenerated mirrors and cascoded outputs (cells/juramp_ota.spice)
      - own rows aol (vref +- 0.3 V) and thd (0.3 V at 1 kHz)
-     - aol 74.2 / 73.0 / 72.5 dB; thd 0.08 / 0.08 / 0.29 %: met
+     - aol 72.4 / 72.8 / 70.4 dB, 66.7 at ff 1.7 V 70 C; thd 0.07 / 0.07 / 0.27 %: met
    * - F4
      - the wake-up bound holds only without noise
      - high
-     - SOFT state: S2 opens into R_m across C_f (tau_m 7.2-10.2 us), then S3 opens
+     - SOFT state: S2 opens into R_m across C_f (one lvt 1/8 against an 88-finger replica,
+       tau_m 9.8 / 11.2 / 8.8 us), then S3 opens; the wakeup bench's transient starts from the
+       recording state (N5)
      - own rows wakeup_noise (every corner) and wakeup_noise_mismatch; fault_settle_slip
-     - 3.08 / 3.42 / 6.01 mV: missed at ff_hot (signoff/pending); 2.95-3.19 mV over 10 tt samples
+     - 2.66 / 2.23 / 3.31 mV against 5: met; 2.07-3.43 mV over 10 samples at each corner
    * - F5
      - the pseudo-resistors rectify
      - high
-     - wells on the middle node, one shared well, asymmetric drain junctions
+     - wells on the middle node, one shared well, asymmetric drain junctions, the out-side
+       device 1.2/2 so that its gate ties the well to part of out's swing
      - own rows pr_symmetry (element bench), dc_walk (20 ms of a 0.3 V tone)
-     - symmetry 1.58 / 1.23 / 2.34 (limit 3): met; dc_walk -1.81 / -1.15 / +0.03 mV against
-       +-1: missed at tt and ss_cold (signoff/pending)
+     - symmetry 1.42 / 1.02 / 2.23 (limit 3); dc_walk -0.36 / +0.27 / +0.09 mV against +-1:
+       met
    * - F6
      - A2 is the largest noise source
      - medium
      - not fixed here; the next issue takes A2's share toward the stretch row
      - noise bench, per-device summary (design notes)
-     - noise 4.77 / 4.29 / 5.59 uVrms against 6: met; stretch 4 not met
+     - noise 5.01 / 4.50 / 5.87 uVrms against 6: met, 2 % margin at ff_hot; stretch 4 not met
    * - F7
      - numbers in cell comments were wrong
      - low
      - every cell's comments reread; numbers kept only where a run in the design notes gives them
-     - reading of cells/*.spice
+     - reading of every cell netlist under cells/
      - the first cut's header blocks and figures are gone from every cell
    * - F8
      - the benches could not see F2, F3, F5
@@ -169,14 +174,16 @@ silicon, medium breaks a design target or a robustness figure, low costs margin 
      - high
      - R_eq kept near 1 um wide; the junctions, not the gates, grow
      - own row pr_coupling; ac gain
-     - coupling 1.79 / 1.80 / 1.62 fF against 5; gain 40.7 / 39.7 / 41.7 dB: met
+     - coupling 2.22 / 2.27 / 1.99 fF against 5; gain 40.6 / 39.7 / 41.6 dB: met
    * - R13
      - the current-mirror OTA's follower margin and headroom
      - high
-     - no switched compensation: the follower crosses near 0.1 MHz through X; degeneration of
-       three units under each NMOS, two above each PMOS, for 1.7 V
+     - no switched compensation: the follower crosses near 0.1 MHz through X and the servo;
+       degeneration of three units under each NMOS diode and five under each copy, three above
+       each PMOS, for 1.7 V
      - pm_follow, aol, thd; aol at ff and 1.7 V, 70 C (crossings)
-     - pm_follow 59.1 deg at ss_cold (row 45, design 60); aol at least 72.5 dB over the swing
+     - pm_follow 67.7 deg at ss_cold (row 45, design 60); aol at least 70.4 dB over the swing,
+       66.7 at ff 1.7 V 70 C
    * - R14
      - wells on the middle node bring back R2
      - high
@@ -188,13 +195,13 @@ silicon, medium breaks a design target or a robustness figure, low costs margin 
      - medium
      - BIAS 8, RELEASE 4, SOFT 56 cycles, fs_count 80: 150.5 us
      - own rows wakeup_budget (180 us) and pm_soft
-     - 150.5 us at every corner; pm_soft 67.7 / 71.2 / 63.3 deg
+     - 150.5 us at every corner; pm_soft 63.4 / 66.6 / 59.9 deg
    * - R16
      - the noise budget contradicted its rows
      - medium
      - budget re-derived; A1 measured at 3.1-3.9 uVrms
      - noise at every corner and crossing
-     - 5.59 uVrms at ff_hot, over the 5.0 target, inside the row
+     - 5.87 uVrms at ff_hot and 5.89 at ff 1.7 V 70 C, over the 5.0 target, inside the row
    * - R17
      - the S-side device's well on vref kills the servo's DC control
      - high
@@ -216,9 +223,27 @@ silicon, medium breaks a design target or a robustness figure, low costs margin 
      - leak_drop, dc_walk, offset
      - the wells' leakage is in every channel bench
    * - N3
-     - one ss_cold mismatch sample's operating point falls back to ngspice's transient op,
-       0.85 V off
+     - a mismatch sample's operating point at ss_cold falls back to ngspice's transient op, far
+       from any dc solution
      - medium
-     - open
-     - own row offset_corners (30 samples at ss_cold and ff_hot)
-     - 29 of 30 samples at ss_cold within 1.5 mV; ff_hot within 1.7 mV (signoff/pending)
+     - the offset bench sets the tera-ohm nodes to the reference, refuses an .op whose amplifier
+       inputs are more than 20 mV apart, and runs at ngspice's default reltol on the
+       reference-grounded rig
+     - own row offset_corners (30 samples at ss_cold and ff_hot); the locked offset row
+     - every one of 90 samples converges; mean -/+ 3 sigma -0.82..1.45 / -0.53..1.73 /
+       -0.27..2.02 mV against 15: met
+   * - N4
+     - the settle follower had 35.9 deg at ss, 1.7 V, 0 C with res and cap low: above 100 kHz
+       out reaches A1's input through R_fs and C_I
+     - high
+     - five degeneration units under each NMOS mirror copy (copies at 0.64 of the diode
+       current), which lowers the crossover
+     - make crossings (stab at the four crossings)
+     - pm_follow 68.5 / 73.3 / 59.3 / 73.6 deg at the four crossings: met
+   * - N5
+     - the wakeup bench's transient began from an unbiased, unparked operating point, which
+       charged the pseudo-resistors' wells and left a -3.4 mV residual at ff_hot
+     - medium
+     - the transient starts from the recording state's operating point as initial conditions
+     - wakeup at every corner
+     - residual +0.22 / -0.33 / -0.003 mV
