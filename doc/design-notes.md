@@ -531,9 +531,3 @@ corner and keeps its size.
 when the layout joined: the channel benches simulate the C-only extraction, which carries the tail
 well's 0.37 pF to the substrate and the trunks' coupling (inn to out under 6 fF once a supply
 trunk runs between them, from 14 fF with the trunks in port order; signoff extract, tt).
-
-## Model (issue 7)
-
-## Sequencer bench and reset test (issue 7)
-
-## Sequencer flow (issue 7)
