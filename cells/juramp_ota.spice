@@ -42,10 +42,10 @@ xrc dp vcp vss sky130_fd_pr__res_high_po w=0.5 l=48
 xmpd dp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * degeneration
-* one res_high_po strip size everywhere. Five units under each nmos copy against three under
+* one res_high_po strip size everywhere. five units under each nmos copy against three under
 * its diode, so the copies carry 0.64 of the diode current: the lower transconductance keeps the
-* settle follower's crossover clear of the servo's phase loss at the low poly corner. Three units
-* above each pmos, which the lower mirror current leaves room for.
+* settle follower's crossover clear of the servo's phase loss at the low poly corner. three units
+* above each pmos, which the lower mirror current leaves room for
 xr3a s3 r3a vss sky130_fd_pr__res_high_po w=0.5 l=48
 xr3b r3a r3b vss sky130_fd_pr__res_high_po w=0.5 l=48
 xr3c r3b vss vss sky130_fd_pr__res_high_po w=0.5 l=48

@@ -47,7 +47,7 @@ xmp2p vi park_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.121
 * edge to kick; well on vref keeps the x-side junction at zero bias
 xms3 out gm x vref sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * dummy on x, turned on by fs_m's fall as S3 turns off, draws back the charge that S3's gate
-* edge pushes into x
+* edge pushes into x; the smallest lvt device already takes back a little more than S3 gives
 xms3d x fs_m x vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * S3 gate drive

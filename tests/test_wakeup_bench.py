@@ -59,7 +59,6 @@ def test_frozen_rejects_garbage(args):
         wakeup.frozen_mvrms(*args)
 
 
-
 START_LOG = """op
 start_state_begin
 el = 1.0e-05

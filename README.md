@@ -9,14 +9,17 @@ power-down between recording windows, sequenced by on-chip logic.
 **What sets it apart:** its low-frequency suppression is an *active servo* — a Miller integrator
 through a tera-ohm pseudo-resistor holds the output's DC level at the reference with a corner far
 below the band — and the servo's seconds-long time constant is cut to a **sequenced, bounded
-wake-up**: a T-switched poly resistor R_fs shorts the pseudo-resistor (τ = R_fs·C_I ≈ 7–9 us) while the
+wake-up**: a T-switched poly resistor R_fs shorts the pseudo-resistor (τ = R_fs·C_I ≈ 7 us as drawn) while the
 main amplifier runs as a unity follower, a release phase lets the follower absorb the switch's
-kick, and a soft phase lets the electrode node go through R_m across C_f (τ_m ≈ 9–11 us), so that
+kick, and a soft phase lets the electrode node go through R_m across C_f (τ_m 8.8–11.2 us), so that
 the noise frozen on the electrode when the last switch opens is that of a 10 us window, not of the
 follower's whole band: 150.5 us from power-down release to recording, where the servo alone would
-take seconds to minutes. Every switch junction that touches the tera-ohm nodes is held at zero bias
-(T-switches with their wells on a middle node tied to vref, S3's well on vref), so leakage can't
-move the output level.
+take seconds to minutes (τ_m and the wake-up time from the wakeup bench of `signoff run
+signoff/juramp.toml`, A1 extracted, the rest schematic). Every switch junction that touches the tera-ohm nodes is held at zero bias
+(T-switches with their wells on a middle node tied to vref, S3's well on vref), so the switches add
+no junction leakage there at rest. Other leakage into the summing node still moves the output
+level: at ss_cold 1 fA would move it by about 0.19 V (offset bench), and the kit's models carry no
+gate leakage to show what silicon supplies.
 
 ## Block diagram
 

@@ -28,7 +28,8 @@ The sequencer juramp_seq (rtl/juramp_seq.sv) drives en, park, fs_r, fs_c and fs_
 
 Tissue source through 5 kohm and 78.5 pF; vref = vdd/2 through 1 kohm with 100 pF; out into 2 pF;
 reference 0.5 uA; control pins through 1 kohm with 5 ns edges; fs_count = 80 (the setting the
-benches use: at ss_cold 64 cycles left the servo 1.7 mV short).
+benches use: at ss_cold 64 cycles left the servo 1.7 mV short in `signoff sim wakeup` on the first
+cut's A1, schematic).
 
 ## Figures
 
@@ -93,6 +94,9 @@ pd's fall reaches the logic through a two-flop synchroniser, so the wake-up is 2
 + 4 + 56 cycles: 150.5 us with fs_count = 80 (the wakeup row in the table, from fs_m's fall).
 The noise frozen when S3 opens is an estimate from .noise of the SOFT and RELEASE states (ngspice's
 devices are silent in a transient); the row wakeup_noise adds three times it to the residual.
+The wake-up figures are for a power-down entered from recording, which leaves the pseudo-resistors'
+wells near vref. The first wake after the supply comes up starts from wells at unknown levels and
+was not simulated.
 
 ![wake-up](wakeup_tt.png)
 
