@@ -8,8 +8,10 @@
 #   make crossings the blocks' shortest benches at the four crossings (outside CI), written to
 #                  doc/crossings.md
 #   make layout    the main amplifier's GDS (build/gds/juramp_ota.gds) from layout/juramp_ota.py
-#   make docs      after make corners: the results tables (README.md, doc/datasheet.md) and the
-#                  datasheet's plots (needs matplotlib)
+#   make docs      after make corners: the results tables (README.md, doc/datasheet.md,
+#                  doc/internal-checks.md)
+#   make plots     after make corners: the datasheet's sweeps (outside CI) and its plots (needs
+#                  matplotlib)
 #   make setup     the Python packages the scripts and tests import (numpy, pytest)
 #   make cosim     the sequencer's ngspice d_cosim library (build/seq/juramp_seq_cosim.so)
 #   make lint synth  the sequencer through Verilator's lint and Yosys' synthesis
@@ -21,7 +23,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup cosim layout lint synth typical pytest test corners crossings docs clean
+.PHONY: all setup cosim layout lint synth typical pytest test corners crossings docs plots clean
 all: cosim layout
 
 # the Python packages that the measurement scripts and tests import
@@ -66,8 +68,12 @@ crossings: setup cosim layout
 	  -j 4 --samples 0 --out build/crossings_ota
 	$(PYTHON) doc/crossings.py
 
-docs: layout
+docs:
 	$(PYTHON) doc/results.py
+
+plots: cosim layout
+	signoff sim benches/plots/juramp_plots.toml noise_density thd_sweep --corner tt,ss_cold,ff_hot \
+	  -j 3 --out build/plots
 	$(PYTHON) doc/plots.py
 	$(KLAYOUT_PYTHON) layout/png.py
 

@@ -1,27 +1,21 @@
-# juramp — neural-recording channel for SKY130
+# juramp neural-recording channel for SKY130
 
 juramp is a hard-macro analog front-end channel for a wearable multi-electrode recording chip, on
-SKY130 at 1.8 V (1.7–1.9 V, 0–70 °C). One channel is a capacitive-feedback bio-amplifier whose
-input capacitor is the electrode itself (78.5 pF), with a gain of C_el/C_f ≈ 112 (41 dB), an
-input-referred noise target under 6 uVrms from 300 Hz to 10 kHz, and a bounded wake-up from
-power-down between recording windows, sequenced by on-chip logic.
+SKY130 at 1.8 V (1.7 to 1.9 V, 0 to 70 °C). The electrode's own capacitance (78.5 pF) is the input
+capacitor of a capacitive-feedback amplifier with a gain of C_el/C_f ≈ 112 (41 dB) and an
+input-referred noise of 4.5 to 5.9 uVrms from 300 Hz to 10 kHz. Its low-frequency suppression is a
+servo, a Miller integrator through a tera-ohm pseudo-resistor that holds the output's DC level at
+vref. Its wake-up from power-down is sequenced by on-chip logic (juramp_seq) and bounded at
+150.5 us, where the servo alone would take seconds.
 
-**What sets it apart:** its low-frequency suppression is an *active servo* — a Miller integrator
-through a tera-ohm pseudo-resistor holds the output's DC level at the reference with a corner far
-below the band — and the servo's seconds-long time constant is cut to a **sequenced, bounded
-wake-up**: a T-switched poly resistor R_fs shorts the pseudo-resistor (τ = R_fs·C_I ≈ 7 us as drawn) while the
-main amplifier runs as a unity follower, a release phase lets the follower absorb the switch's
-kick, and a soft phase lets the electrode node go through R_m across C_f (τ_m 8.8–11.2 us), so that
-the noise frozen on the electrode when the last switch opens is that of a 10 us window, not of the
-follower's whole band: 150.5 us from power-down release to recording, where the servo alone would
-take seconds to minutes (τ_m and the wake-up time from the wakeup bench of `signoff run
-signoff/juramp.toml`, A1 extracted, the rest schematic). Every switch junction that touches the tera-ohm nodes is held at zero bias
-(T-switches with their wells on a middle node tied to vref, S3's well on vref), so the switches add
-no junction leakage there at rest. Other leakage into the summing node still moves the output
-level: at ss_cold 1 fA would move it by about 0.19 V (offset bench), and the kit's models carry no
-gate leakage to show what silicon supplies.
-
-## Block diagram
+During the wake-up a T-switched poly resistor R_fs shorts the pseudo-resistor while the main
+amplifier runs as a unity follower. A release phase lets the follower absorb the switch's kick, and
+a soft phase lets the electrode node settle through R_m across C_f (τ_m 8.8 to 11.2 us), so that
+the noise frozen when the last switch opens is that of a 10 us window, not of the follower's whole
+band. Every switch junction on the tera-ohm nodes is held at zero bias, so the switches add no
+leakage there at rest. Other leakage into the summing node still moves the output level: at
+ss_cold 1 fA moves it by about 0.19 V (offset bench), and the kit's models carry no gate leakage
+to show what silicon supplies.
 
 ```
  tissue (vref + v_sig)        electrode (bench)                 ┌──── C_f (MIM) ───┐
@@ -36,40 +30,25 @@ gate leakage to show what silicon supplies.
                      S ───┴──-┤ A2   ├───────┘ vi                       │
                      │  vref─+┤opamp │                                  │
                      └── R_eq (pseudo) ─────────────────────────────────┘
- S1: out–S via R_fs (fs_r)   S2: out–X (fs_c)   S3: out–X via R_m (fs_m)   P1: out–vref, P2: vi–vref (park)
+ S1: out to S via R_fs (fs_r)   S2: out to X (fs_c)   S3: out to X via R_m (fs_m)
+ P1: out to vref, P2: vi to vref (park)
 
- juramp_seq (clk 1 MHz, rst_n, pd, fs_count) → en, park, fs_r, fs_c, fs_m, ready:
- OFF → BIAS (8 cycles) → SETTLE (fs_count) → RELEASE (4) → SOFT (56) → RECORD
+ juramp_seq (clk 1 MHz, rst_n, pd, fs_count) drives en, park, fs_r, fs_c, fs_m and ready:
+ OFF, BIAS (8 cycles), SETTLE (fs_count), RELEASE (4), SOFT (56), RECORD
 ```
-
-| file | block |
-|---|---|
-| cells/juramp_ota.spice | A1, current-mirror OTA: lvt PMOS pair with its wells on the tail, degenerated weak-inversion NMOS mirrors, a degenerated lvt PMOS mirror, cascoded outputs |
-| layout/juramp_ota.py | A1's layout (klayout.db): common-centroid pair with dummies, interdigitated mirrors and degeneration, guard rings; `make layout` writes build/gds/juramp_ota.gds |
-| cells/juramp_opamp.spice | A2, two-stage Miller integrator op-amp, degenerated mirror, power-down clamp |
-| cells/juramp_pseudores.spice | pseudo-resistor: two diode-connected standard-Vt PMOS back to back in one well on their middle node, with the kit's n-well diode |
-| cells/juramp_bias.spice | bias lines from the 0.5 uA reference, power-down switches |
-| cells/juramp_settle.spice | fast-settle, soft and park switches (S1, S2 T-switches; S3 = R_m from a replica; P1, P2) |
-| cells/ps2nw_diode.spice | the kit's n-well diode model, wrapped (the kit's combined models lack it) |
-| cells/juramp_channel.spice | the top: the leaves, C_f and C_I (cap_mim_m3_1), stability probes |
-| rtl/juramp_seq.sv | the wake-up sequencer (synthesisable SystemVerilog), rtl/juramp_seq_cosim.sv its d_cosim wrapper |
-| benches/ | the ngspice benches, one per figure group; benches/measure/ the scripts that turn runs into figures |
-| signoff/ | juramp.toml (the channel, every locked row), juramp_ota.toml (A1 drawn: DRC, LVS, its extracted phase margin), their locked limits, and the pending list |
-
-The datasheet is doc/datasheet.md; design failures and their fixes are in doc/design-notes.md; the
-design review's findings, and the runs that cover them, are in doc/design_review.rst; the
-crossings' results are in doc/crossings.md.
 
 ## Results
 
-All figures below come from simulation in ngspice 45 on the kit's models, with the main amplifier
-A1 extracted from its layout (C only) and every other block on the schematic (junction areas and
-estimated wire loads). The corners are the lock's: tt (1.8 V, 27 °C), ss_cold (ss, 1.7 V, 0 °C, res/cap high), ff_hot (ff, 1.9 V, 70 °C,
-res/cap low). Rows not met yet, and every part of the specification not built yet, are listed in
-signoff/pending, which `make test` prints.
+All channel figures come from ngspice 45 on the kit's models, with the main amplifier A1 extracted
+from its layout (capacitances only) and every other block on the schematic (junction areas and
+estimated wire loads). The corners are the lock's: tt (1.8 V, 27 °C), ss_cold (ss, 1.7 V, 0 °C,
+resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 °C, resistors and capacitors low). The
+model row compares the real-number model with the transistors, and the sequencer's rows come from
+Icarus and from its routed layout. Rows not met yet are listed in signoff/pending, which
+`make test` prints.
 
 <!-- results:begin -->
-Generated by doc/results.py from `signoff run signoff/juramp.toml` (figures at each corner; rows with samples give the worst sample, or mean -/+ 3 sigma where the row says so; — means no figure yet).
+Generated by doc/results.py from `signoff run signoff/juramp.toml`. Figures at each corner; rows with samples give their range, or mean -/+ 3 sigma where the row says so; — means no figure.
 
 | row | limit | tt | ss_cold | ff_hot | unit | from |
 |---|---|---|---|---|---|---|
@@ -116,28 +95,49 @@ Generated by doc/results.py from `signoff run signoff/juramp.toml` (figures at e
 
 ## Running it
 
-The project needs the machine's EDA tools (ngspice 45 with d_cosim, Verilator, Yosys, KLayout's
-Python module for the layout, Magic and Netgen for signoff's extraction and LVS), the SKY130
-kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and **`signoff`, the machine's sign-off
-command**, which runs the benches at every corner and judges each figure against the locked
-specification. Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that
-failed is on the pending list.
+The project needs the machine's EDA tools (ngspice 45 with d_cosim, Verilator, Icarus, Yosys,
+OpenROAD with the stock flow in `$FLOW_HOME`, KLayout's Python module for the layout, Magic and
+Netgen for signoff's extraction and LVS), the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy
+and pytest, and `signoff`, the machine's sign-off command. It runs the benches at every corner
+and judges each figure against the locked specification. Only a last line of SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that all that failed is on the pending list.
 
-- The channel's main job at typical — the sequencer (in ngspice's d_cosim, through Verilator) wakes
-  the channel from power-down, then it records a spike train through the electrode; prints the
-  wake-up time, its residual and sampled-noise estimate, and the spike gain:
+The channel's main job at typical (the sequencer, in ngspice's d_cosim through Verilator, wakes the
+channel from power-down, then it records a spike train through the electrode) prints the wake-up
+time, its residual and frozen-noise estimate, and the spike gain:
 
-      make typical
+    make typical
 
-  It exits non-zero while a row that it prints is missed (signoff/pending lists them).
+It exits non-zero while a row that it prints is missed. Everything CI runs (the sequencer's and
+A1's builds, lint and synthesis, the project's tests, signoff/pending, then `signoff run` on each
+configuration in signoff/) is:
 
-- Everything CI runs — builds the sequencer and A1's layout, lints and synthesises the sequencer,
-  runs the project's tests (measurement scripts, the sequencer in d_cosim), prints signoff/pending,
-  then `signoff run` on each configuration in signoff/:
-
-      make test
+    make test
 
 Both install the Python packages they use (`make setup`) and build what they need on a fresh
 machine. `make corners` runs the whole sign-off with every passed item printed. `make crossings`
 runs each block's shortest bench once at the four crossings of the specification's ranges (outside
-CI, about 15 minutes on 8 cores) and writes doc/crossings.md.
+CI, about 15 minutes on 8 cores) and writes doc/crossings.md. `make docs` rewrites the results
+tables from the last `signoff run`, and `make plots` runs the datasheet's sweeps and draws its
+plots (matplotlib).
+
+## Files
+
+| file | contents |
+|---|---|
+| cells/juramp_ota.spice | A1, current-mirror OTA: lvt PMOS pair with its wells on the tail, degenerated weak-inversion NMOS mirrors, a degenerated lvt PMOS mirror, cascoded outputs |
+| layout/juramp_ota.py | A1's layout (klayout.db): common-centroid pair with dummies, interdigitated mirrors and degeneration, guard rings; `make layout` writes build/gds/juramp_ota.gds |
+| cells/juramp_opamp.spice | A2, two-stage Miller integrator op-amp, degenerated mirror, power-down clamp |
+| cells/juramp_pseudores.spice | pseudo-resistor: two diode-connected standard-Vt PMOS back to back in one well on their middle node, with the kit's n-well diode |
+| cells/juramp_bias.spice | bias lines from the 0.5 uA reference, power-down switches |
+| cells/juramp_settle.spice | fast-settle, soft and park switches (S1, S2 T-switches; S3 = R_m from a replica; P1, P2) |
+| cells/ps2nw_diode.spice | the kit's n-well diode model, wrapped (the kit's combined models lack it) |
+| cells/juramp_channel.spice | the top: the leaves, C_f and C_I (cap_mim_m3_1), stability probes |
+| rtl/juramp_seq.sv | the wake-up sequencer (synthesisable SystemVerilog), rtl/juramp_seq_cosim.sv its d_cosim wrapper |
+| benches/ | the ngspice benches, one per figure group; benches/measure/ the scripts that turn runs into figures |
+| signoff/ | juramp.toml (the channel, every locked row), juramp_ota.toml (A1 drawn: DRC, LVS, its extracted phase margin), their locked limits, and the pending list |
+
+The datasheet is doc/datasheet.md, and the design margins behind it are in
+doc/internal-checks.md. Design failures and their fixes are in doc/design-notes.md, the design
+review's findings and the runs that cover them in doc/design_review.rst, and the crossings'
+results in doc/crossings.md.

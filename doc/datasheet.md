@@ -1,107 +1,174 @@
-# juramp — datasheet
+# juramp neural-recording channel
 
-A neural-recording channel on SKY130: capacitive-feedback amplifier with an active servo for
-low-frequency suppression and a sequenced wake-up from power-down. Every figure here is from
-simulation with the main amplifier A1 extracted from its layout and the other blocks on the
-schematic; see README.md for how the runs are made.
+juramp is one channel of a multi-electrode neural recording front end, a hard macro on SKY130 at
+1.8 V. The electrode's own capacitance (78.5 pF) is the input capacitor of a capacitive-feedback
+amplifier (A1) with a 0.7 pF MIM feedback capacitor, which sets a mid-band gain of about 41 dB.
+Its low-frequency suppression is a servo: a Miller integrator (A2, 15 pF) through a tera-ohm
+pseudo-resistor holds the output's DC level at vref and places the lower corner below 35 Hz at
+every corner. The servo's time constant is seconds long, so a sequencer (juramp_seq) wakes the
+channel from power-down in a fixed, bounded sequence of switch states that ends in recording
+150.5 us after pd is released.
+
+The channel is recorded into a 2 pF sampling capacitor, and its output rests at vref plus an
+untrimmed offset of a few millivolts.
+
+```
+ tissue (vref + v_sig)        electrode                         ┌──── C_f (MIM) ───┐
+   o──── 5 kΩ ──── 78.5 pF ──────────── el ──┬── X ─────────────┤                  │
+                                             │             ┌────┴─ R_f (pseudo) ───┤
+                                             │   ┌──────┐  │  ┌── S3: R_m (SOFT) ──┤
+                                             └──-┤ A1   ├──┴──┴── out ──┬── 2 pF
+                                           vi ──+┤ OTA  │               │
+                                             │   └──────┘               │
+                          ┌──── C_I (MIM) ───┤                          │
+                          │   ┌──────┐       │                          │
+                     S ───┴──-┤ A2   ├───────┘ vi                       │
+                     │  vref─+┤opamp │                                  │
+                     └── R_eq (pseudo) ─────────────────────────────────┘
+ S1: out to S via R_fs (fs_r)   S2: out to X (fs_c)   S3: out to X via R_m (fs_m)
+ P1: out to vref, P2: vi to vref (park)
+```
 
 ## Pins
 
-| pin | type | direction | range | notes |
+The channel (cells/juramp_channel.spice, subcircuit juramp_channel):
+
+| pin | direction | level or range | function |
+|---|---|---|---|
+| vdd | supply | 1.7 to 1.9 V | analog supply |
+| vss | supply | 0 V | ground and substrate |
+| vref | input | vdd/2 | reference of the integrator and of the tissue (bath); draws under 10 nA in power-down |
+| ibias | input | 0.5 uA sunk by the chip's reference, about 0.7 V when enabled | bias reference; the channel supplies the current from vdd through its own diode and clamps the pin to vss in power-down |
+| el | input | vref -/+ 10 mV of signal | electrode, through its own capacitance |
+| out | output | vref -/+ 0.5 V | amplifier output, into the 2 pF sampling capacitor |
+| en | input | 0 or vdd | 1 biases the channel |
+| park | input | 0 or vdd | 1 holds out and vi at vref |
+| fs_r | input | 0 or vdd | 1 closes S1, the servo through R_fs |
+| fs_c | input | 0 or vdd | 1 closes S2, A1 as a unity follower |
+| fs_m | input | 0 or vdd | 1 closes S3, R_m across C_f |
+
+The sequencer (rtl/juramp_seq.sv, module juramp_seq, sky130 standard cells):
+
+| pin | direction | level or range | function |
+|---|---|---|---|
+| clk | input | 1 MHz | sequencer clock |
+| rst_n | input | active low | asynchronous reset into OFF |
+| pd | input | 1 = power-down | enters OFF asynchronously, is released through a two-flop synchroniser |
+| fs_count[7:0] | input | 0 to 255 (0 acts as 1) | SETTLE length in clock cycles; 80 is the setting characterised here |
+| en, park, fs_r, fs_c, fs_m | output | 0 or vdd | the channel's control pins, one change per clock step |
+| ready | output | 1 in RECORD | the output is within 5 mV of its DC level |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
 |---|---|---|---|---|
-| vdd | supply | in | 1.7–1.9 V | |
-| vss | ground | in | 0 V | substrate |
-| vref | analog | in | vdd/2 | integrator and bath reference; the channel draws < 5 nA from it in power-down |
-| ibias | analog | in | ~0.7 V enabled, ~0 V in power-down | 0.5 uA sunk by the chip's reference; the channel supplies it from vdd through its own diode |
-| el | analog | in | vref ± 10 mV | electrode; the electrode's own capacitance is the input capacitor |
-| out | analog | out | vref ± 0.3 V | drives the 2 pF sampling capacitor |
-| en | digital | in | 0/vdd | 1 = biased |
-| park | digital | in | 0/vdd | 1 = out and vi held at vref |
-| fs_r | digital | in | 0/vdd | 1 = S1 closed: servo through R_fs |
-| fs_c | digital | in | 0/vdd | 1 = S2 closed: A1 a unity follower |
-| fs_m | digital | in | 0/vdd | 1 = S3 closed: R_m across C_f |
+| supply vdd | 1.7 | 1.8 | 1.9 | V |
+| temperature | 0 | 27 | 70 | °C |
+| vref | | vdd/2 | | V |
+| reference current into ibias | | 0.5 | | uA |
+| electrode capacitance | | 78.5 | | pF |
+| electrode spreading resistance | | 5 | | kohm |
+| load on out | | 2 | | pF |
+| sequencer clock | | 1 | | MHz |
+| fs_count | 80 | 80 | 255 | cycles |
 
-The sequencer juramp_seq (rtl/juramp_seq.sv) drives en, park, fs_r, fs_c and fs_m from clk
-(1 MHz), rst_n, pd and fs_count[7:0], and raises ready in RECORD.
+The corners of the characteristics are tt (1.8 V, 27 °C), ss_cold (ss, 1.7 V, 0 °C, resistors and
+capacitors high) and ff_hot (ff, 1.9 V, 70 °C, resistors and capacitors low). The four crossings
+of these ranges (fast at low supply, slow at high supply, and each process against the opposite
+passives) were run once for every block and are reported in doc/crossings.md.
 
-## Default conditions
+## Electrical characteristics
 
-Tissue source through 5 kohm and 78.5 pF; vref = vdd/2 through 1 kohm with 100 pF; out into 2 pF;
-reference 0.5 uA; control pins through 1 kohm with 5 ns edges; fs_count = 80 (the setting the
-benches use: at ss_cold 64 cycles left the servo 1.7 mV short in `signoff sim wakeup` on the first
-cut's A1, schematic).
+Conditions are those above, the tissue source driving the electrode model (5 kohm in series with
+78.5 pF), vref from vdd/2 through 1 kohm with 100 pF, out into 2 pF, and the control pins through
+1 kohm with 5 ns edges. Except where the source column says otherwise, every figure comes from
+ngspice on the kit's models with A1 extracted from its layout (capacitances only) and the other
+blocks on the schematic, with their junction areas and estimated wire loads.
 
-## Figures
+<!-- characteristics:begin -->
+Generated by doc/results.py from `signoff run signoff/juramp.toml`. Min and max are taken over the three corners and their mismatch samples, typ is the tt figure without mismatch.
 
-<!-- results:begin -->
-Generated by doc/results.py from `signoff run signoff/juramp.toml` (figures at each corner; rows with samples give the worst sample, or mean -/+ 3 sigma where the row says so; — means no figure yet).
+| parameter | condition | min | typ | max | unit | limit | source | bench |
+|---|---|---|---|---|---|---|---|---|
+| mid-band gain | 1 kHz, tissue to out | 39.66 | 40.61 | 41.61 | dB | ≥ 38 | A1 extracted, rest schematic | ac |
+| input-referred noise | 300 Hz to 10 kHz, electrode's 5 kohm included | 4.499 | 5.008 | 5.87 | uVrms | ≤ 6 | A1 extracted, rest schematic | noise |
+| lower -3 dB frequency | against the 1 kHz gain | 0.005737 | 0.2588 | 33.39 | Hz | ≤ 300 | A1 extracted, rest schematic | ac |
+| upper -3 dB frequency | against the 1 kHz gain | 12214 | 14125 | 15664 | Hz | ≥ 10000 | A1 extracted, rest schematic | ac |
+| output offset, untrimmed | out - vref, mean -/+ 3 sigma of mismatch samples | -0.8179 | 0.313 | 2.015 | mV | ≥ -15 … ≤ 15 | A1 extracted, rest schematic | offset |
+| wake-up time | pd release to out within 5 mV of its DC level, fs_count 80 | 150.5 | 150.5 | 150.5 | us | ≤ 200 | A1 extracted, rest schematic | wakeup |
+| wake-up error | residual plus 3 sigma of the frozen-noise estimate | 2.228 | 2.659 | 3.307 | mV | ≤ 5 | A1 extracted, rest schematic | wakeup |
+| frozen-noise estimate | noise held on the electrode node when S3 opens, from .noise | 0.6317 | 0.8134 | 1.101 | mVrms |  | A1 extracted, rest schematic | wakeup |
+| soft-phase time constant | R_m C_f | 8.767 | 9.816 | 11.22 | us |  | A1 extracted, rest schematic | wakeup |
+| spike gain after wake-up | spike train's peak-to-peak, tissue to out | 39.26 | 40.24 | 41.19 | dB | ≥ 38 | A1 extracted, rest schematic | record |
+| supply current, recording | reference current included | 12.66 | 12.73 | 12.75 | uA | ≤ 16 | A1 extracted, rest schematic | power |
+| supply current, power-down |  | 3.631 | 4.16 | 4.929 | nA | ≤ 100 | A1 extracted, rest schematic | power |
+| vref current, power-down |  | 3.344 | 4.116 | 4.116 | nA | ≤ 10 | A1 extracted, rest schematic | power |
+| supply rejection, input-referred | 1 kHz | 66.66 | 78.64 | 78.64 | dB | ≥ 60 | A1 extracted, rest schematic | psrr |
+| harmonic distortion | 1 kHz, 0.3 V output amplitude | 0.07032 | 0.07359 | 0.265 | % | ≤ 1 | A1 extracted, rest schematic | thd |
+| output mean walk | 20 ms of a 0.3 V-amplitude 1 kHz output tone | -0.3618 | -0.3618 | 0.27 | mV | ≥ -1 … ≤ 1 | A1 extracted, rest schematic | dcwalk |
+| out shift per fA into S | current injected into the servo's summing node | -193.5 | -5.249 | -0.0506 | mV/fA |  | A1 extracted, rest schematic | offset |
+| out shift per fA into X | current injected into the electrode node | -0.006337 | -0.0001747 | -1.914e-06 | mV/fA |  | A1 extracted, rest schematic | offset |
+| model gain error | model against transistors, 1 kHz | — | — | — | dB | ≤ 0.5 | not measured | model |
+<!-- characteristics:end -->
 
-| row | limit | tt | ss_cold | ff_hot | unit | from |
-|---|---|---|---|---|---|---|
-| gain | ≥ 38 | 40.61 | 39.66 | 41.61 | dB | A1 extracted, rest schematic |
-| noise | ≤ 6 | 5.008 | 4.499 | 5.87 | uVrms | A1 extracted, rest schematic |
-| f_low | ≤ 300 | 0.2588 | 0.005737 | 33.39 | Hz | A1 extracted, rest schematic |
-| f_high | ≥ 10000 | 1.413e+04 | 1.566e+04 | 1.221e+04 | Hz | A1 extracted, rest schematic |
-| offset | ≥ -15 … ≤ 15 | -0.8179 … 1.451 | — | — | mV | A1 extracted, rest schematic |
-| wakeup | ≤ 200 | 150.5 | 150.5 | 150.5 | us | A1 extracted, rest schematic |
-| idd | ≤ 16 | 12.73 | — | — | uA | A1 extracted, rest schematic |
-| ipd | ≤ 100 | — | — | 4.929 | nA | A1 extracted, rest schematic |
-| noise_stretch | ≤ 4 (stretch) | 5.008 | 4.499 | 5.87 | uVrms | A1 extracted, rest schematic |
-| function_tt | ≥ 38 | 40.24 | — | — | dB | A1 extracted, rest schematic |
-| function | ≥ 38 | 40.24 | 39.26 | 41.19 | dB | A1 extracted, rest schematic |
-| pm_main | ≥ 45 | 91.91 | 91.47 | 92.41 | deg | A1 extracted, rest schematic |
-| pm_follow | ≥ 45 | 72.78 | 67.68 | 69.22 | deg | A1 extracted, rest schematic |
-| pm_opamp | ≥ 45 | 82.39 | 87.31 | 54.51 | deg | A1 extracted, rest schematic |
-| pm_servo | ≥ 45 | 101.4 | 102.6 | 100.2 | deg | A1 extracted, rest schematic |
-| pm_settle | ≥ 45 | 83.09 | 103.8 | 72.06 | deg | A1 extracted, rest schematic |
-| model_gain | ≤ 0.5 | — | — | — | dB | not measured |
-| seq_bench | ≤ 0 | — | — | — |  | not measured |
-| seq_reset | ≤ 0 | — | — | — |  | not measured |
-| flow_violations | ≤ 0 | — | — | — |  | not measured |
-| flow_setup | ≥ 0 | — | — | — | ns | not measured |
-| flow_hold | ≥ 0 | — | — | — | ns | not measured |
-| gmin_offset | ≥ -0.5 … ≤ 0.5 | -0.009531 | -0.3314 | -9.583e-05 | mV | A1 extracted, rest schematic |
-| gmin_wakeup | ≥ -0.5 … ≤ 0.5 | -0.009531 | -0.3314 | -9.584e-05 | mV | A1 extracted, rest schematic |
-| leak_drop | ≥ -2 … ≤ 2 | 0.1807 | 0.4246 | 0.7572 | mV | A1 extracted, rest schematic |
-| ibias_pd | ≥ -0.1 … ≤ 1.7 | -0.0004074 | -0.0004528 | -0.0003863 | V | A1 extracted, rest schematic |
-| wakeup_noise | ≤ 5 | 2.659 | 2.228 | 3.307 | mV | A1 extracted, rest schematic |
-| pd_vref | ≤ 10 | 4.116 | 3.618 | 3.344 | nA | A1 extracted, rest schematic |
-| pm_soft | ≥ 45 | 63.35 | 66.55 | 59.85 | deg | A1 extracted, rest schematic |
-| pr_symmetry | ≤ 3 | 1.417 | 1.017 | 2.233 |  | A1 extracted, rest schematic |
-| pr_coupling | ≤ 5 | 2.222 | 2.27 | 1.99 | fF | A1 extracted, rest schematic |
-| dc_walk | ≥ -1 … ≤ 1 | -0.3618 | 0.27 | 0.0927 | mV | A1 extracted, rest schematic |
-| wakeup_budget | ≤ 180 | 150.5 | 150.5 | 150.5 | us | A1 extracted, rest schematic |
-| wakeup_mismatch | ≤ 200 | 150.5 … 150.5 | — | — | us | A1 extracted, rest schematic |
-| wakeup_noise_mismatch | ≤ 5 | 2.581 … 2.734 | — | — | mV | A1 extracted, rest schematic |
-| offset_corners | ≥ -15 … ≤ 15 | — | -0.535 … 1.734 | -0.2734 … 2.015 | mV | A1 extracted, rest schematic |
-| psrr | ≥ 60 | 78.64 | 70.98 | 66.66 | dB | A1 extracted, rest schematic |
-| thd | ≤ 1 | 0.07359 | 0.07032 | 0.265 | % | A1 extracted, rest schematic |
-| aol | ≥ 60 | 72.45 | 72.85 | 70.43 | dB | A1 extracted, rest schematic |
-<!-- results:end -->
+## Wake-up sequence
 
-## Wake-up
+| state | cycles | starts at (us) | en | park | fs_r | fs_c | fs_m | ready | what holds |
+|---|---|---|---|---|---|---|---|---|---|
+| OFF | while pd | | 0 | 1 | 1 | 1 | 1 | 0 | bias off, ibias clamped, out and vi parked at vref |
+| BIAS | 8 | 2.5 | 1 | 1 | 1 | 1 | 1 | 0 | bias lines settle while parked |
+| SETTLE | fs_count | 10.5 | 1 | 0 | 1 | 1 | 1 | 0 | A1 a unity follower, the servo through R_fs |
+| RELEASE | 4 | 90.5 | 1 | 0 | 0 | 1 | 1 | 0 | S1 opens while A1 has unity gain |
+| SOFT | 56 | 94.5 | 1 | 0 | 0 | 0 | 1 | 0 | S2 opens into R_m, the charge on the electrode node relaxes with tau_m |
+| RECORD | until pd | 150.5 | 1 | 0 | 0 | 0 | 0 | 1 | S3 opens, recording |
 
-| state | cycles | en | park | fs_r | fs_c | fs_m | ready |
-|---|---|---|---|---|---|---|---|
-| OFF | while pd | 0 | 1 | 1 | 1 | 1 | 0 |
-| BIAS | 8 | 1 | 1 | 1 | 1 | 1 | 0 |
-| SETTLE | fs_count | 1 | 0 | 1 | 1 | 1 | 0 |
-| RELEASE | 4 | 1 | 0 | 0 | 1 | 1 | 0 |
-| SOFT | 56 | 1 | 0 | 0 | 0 | 1 | 0 |
-| RECORD | until pd | 1 | 0 | 0 | 0 | 0 | 1 |
+Times are from pd's fall at 1 MHz with fs_count = 80. The synchroniser passes pd's fall on the
+second clock edge after it, so the wake-up lasts between 2 and 3 cycles more than the states'
+sum. The benches release pd half a cycle before a clock edge, which gives 2.5 + 8 + fs_count + 4 +
+56 cycles. At every corner the output is within 5 mV of its DC level when ready rises, and stays
+within it until the wakeup bench applies its 100 uV test step at the tissue.
 
-pd's fall reaches the logic through a two-flop synchroniser, so the wake-up is 2.5 + 8 + fs_count
-+ 4 + 56 cycles: 150.5 us with fs_count = 80 (the wakeup row in the table, from fs_m's fall).
-The noise frozen when S3 opens is an estimate from .noise of the SOFT and RELEASE states (ngspice's
-devices are silent in a transient); the row wakeup_noise adds three times it to the residual.
-The wake-up figures are for a power-down entered from recording, which leaves the pseudo-resistors'
-wells near vref. The first wake after the supply comes up starts from wells at unknown levels and
-was not simulated.
+Opening S3 freezes the noise that the SOFT state leaves on the electrode node. ngspice's devices
+are silent in a transient, so this frozen noise is an estimate from .noise of the SOFT state, as
+the rms of the charge that the opening holds, referred to out. The estimate is listed as
+"frozen-noise estimate" above. The wake-up error adds three times the estimate to the residual
+that the transient shows, and stays under 5 mV.
 
-![wake-up](wakeup_tt.png)
+The wake-up figures are for a power-down entered from recording, which leaves the
+pseudo-resistors' wells near vref. The first wake after the supply comes up starts from wells at
+unknown levels and was not simulated.
 
-![gain](ac.png)
+## Typical curves
 
-![record](record_tt.png)
+![gain against frequency](ac.png)
+
+![input-referred noise density](noise.png)
+
+![wake-up at three corners](wakeup.png)
+
+![harmonic distortion against output amplitude](thd.png)
+
+## Layout
+
+A1, the main amplifier, is drawn by layout/juramp_ota.py (klayout.db) and extracted for every
+channel bench. Its input pair is common-centroid with dummies, and its mirrors and degeneration
+resistors are interdigitated inside guard rings. The other blocks are on the schematic. The
+sequencer is placed and routed by the kit's stock OpenROAD flow (flow/).
 
 ![layout of A1](layout.png)
+
+## Application notes
+
+The output level rests on the balance of currents into the servo's summing node S, which the
+pseudo-resistor carries at femtoamperes and below. The kit's models have no gate leakage, so
+the table gives the shift of out per femtoampere injected into S and into the electrode node X.
+At ss_cold a femtoampere into S moves out by about 0.2 V, and the silicon's leakage there is not
+known from the models.
+
+Supply rejection is characterised only as a 1 kHz small-signal figure. No supply step was
+simulated, and no large input below the lower corner apart from the model's long records
+(doc/model.md).
+
+Internal checks (phase margins, gmin reruns, leakage budgets, the sequencer's timing) are on a
+page of their own, doc/internal-checks.md. The real-number model for chip-level simulation is
+described in doc/model.md.
