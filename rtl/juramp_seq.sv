@@ -1,10 +1,3 @@
-// juramp_seq: wake-up sequencer of the juramp recording channel.
-//
-// pd or rst_n force OFF asynchronously, so the front end is parked even with the clock
-// stopped. Leaving OFF is synchronous: the release of pd passes a two-flop synchroniser.
-// The state code is the output vector itself, so every output comes straight from a flop.
-// The code (fs_r = 1, fs_c = 0) is not a state, and no transition produces it.
-
 module juramp_seq (
   input  logic       clk,
   input  logic       rst_n,
@@ -23,7 +16,9 @@ module juramp_seq (
   localparam logic [7:0] ReleaseLast = 8'd3;
   localparam logic [7:0] SoftLast    = 8'd55;
 
-  // state code = {en, park, fs_r, fs_c, fs_m, ready}; one switch changes per step
+  // state code = {en, park, fs_r, fs_c, fs_m, ready}
+  // the code is the output vector, so every output comes straight from a flop; one switch
+  // changes per step, and (fs_r = 1, fs_c = 0) is never reached
   typedef enum logic [5:0] {
     OFF     = 6'b011110,
     BIAS    = 6'b111110,
@@ -34,10 +29,12 @@ module juramp_seq (
   } state_t;
 
   // one asynchronous clear for power-down and reset
+  // no clock needed, so the front end parks even when the clock is stopped
   logic arst_n;
   assign arst_n = rst_n & ~pd;
 
   // release synchroniser
+  // leaving OFF is synchronous: the release of pd or rst_n passes two flops first
   logic [1:0] run_sync;
   always_ff @(posedge clk or negedge arst_n) begin
     if (!arst_n) run_sync <= 2'b00;
@@ -49,8 +46,8 @@ module juramp_seq (
   logic [7:0] count_q, count_d;
 
   // next state
-  // In OFF the next values equal the reset values, so the asynchronous release of arst_n
-  // cannot upset the state or the counter.
+  // in OFF the next values equal the reset values, so the asynchronous release of arst_n
+  // cannot upset the state or the counter
   always_comb begin
     state_d = state_q;
     count_d = count_q;
