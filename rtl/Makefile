@@ -3,6 +3,7 @@
 #   make lint    Verilator --lint-only -Wall on every top
 #   make synth   Yosys (read_slang) synthesis, fails on any latch
 #   make cosim   ../build/seq/juramp_seq_cosim.so for ngspice d_cosim
+#   make bench   the self-checking bench and the reset test in Icarus, as signoff's seq bench runs them
 #   make clean   remove ../build/seq
 
 NGSPICE   ?= ngspice
@@ -17,7 +18,7 @@ SEQ_SO  := $(SEQ_DIR)/juramp_seq_cosim.so
 SEQ_SRCS   := juramp_seq.sv
 COSIM_SRCS := $(SEQ_SRCS) juramp_seq_cosim.sv
 
-.PHONY: all lint synth cosim clean
+.PHONY: all lint synth cosim bench clean
 all: lint synth cosim
 
 lint:
@@ -56,6 +57,9 @@ $(SEQ_SO): $(COSIM_SRCS) Makefile
 	  { cat $(SEQ_DIR)/vlnggen/build.log; \
 	    echo "vlnggen produced no juramp_seq_cosim.so"; exit 1; }
 	cp $(SEQ_DIR)/vlnggen/juramp_seq_cosim.so $@
+
+bench:
+	cd .. && python3 benches/seq.py --dir $(SEQ_DIR)/bench
 
 clean:
 	rm -rf $(SEQ_DIR)

@@ -3,11 +3,14 @@
 module juramp_seq_tb;
 
   localparam realtime Period = 1000.0;
-  localparam int FsBench = 80;
+
+  // the model's out at ready
+  // the second channel carries a 12 mV output offset (the limit is 15 mV), so it parks 12 mV
+  // from its DC level and passes only if SETTLE has run; it is judged from fs_count 80 up, the
+  // count the channel benches use
   localparam real Band = 5.0e-3;
-  // the specification's offset limit is 15 mV; parked at vref, this channel is 12 mV from its DC
-  // level, so its out check fails unless SETTLE has run
   localparam real Offset = 12.0e-3;
+  localparam int FsBench = 80;
 
   // state codes {en, park, fs_r, fs_c, fs_m, ready}
   localparam logic [5:0] Off     = 6'b011110;
@@ -23,7 +26,7 @@ module juramp_seq_tb;
   logic       pd = 1'b0;
   logic [7:0] fs_count = 8'd80;
   logic       en, park, fs_r, fs_c, fs_m, ready;
-  real        tissue = 0.0;
+  real        tissue = 0.0;  // quiet tissue
   real        out_typical, out_offset;
 
   // 1 MHz clock; a stopped clock rests low
@@ -108,8 +111,8 @@ module juramp_seq_tb;
   endfunction
 
   // sequence monitor
-  // the outputs are separate nets and may update one by one within a time step, so each change
-  // is judged 10 ps later, once the step has settled
+  // an output decoded through logic can settle over several delta cycles, so each change is
+  // judged 10 ps later, once its time step has settled
   logic [5:0] last_code = 6'bxxxxxx;
   realtime    entered = 0.0;
   realtime    pd_fall = 0.0;
@@ -233,11 +236,13 @@ module juramp_seq_tb;
       @(posedge clk);
     end
     #(Period / 4);
+    check(code === target, $sformatf("%s where %s was to be cleared", name(code), name(target)));
 
     if (clock_stopped) begin
       logic [5:0] held;
       stop_clock();
       held = code;
+      check(held === target, $sformatf("%s as the clock stopped, expected %s", name(held), name(target)));
       #(3 * Period);
       check(code === held, $sformatf("%s moved to %s with the clock stopped", name(held), name(code)));
     end

@@ -1,0 +1,7 @@
+module juramp_seq_tb;
+  initial begin
+    $display("checks = 7");
+    $display("failures = three");
+    $finish;
+  end
+endmodule
