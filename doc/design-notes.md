@@ -531,3 +531,49 @@ corner and keeps its size.
 when the layout joined: the channel benches simulate the C-only extraction, which carries the tail
 well's 0.37 pF to the substrate and the trunks' coupling (inn to out under 6 fF once a supply
 trunk runs between them, from 14 fF with the trunks in port order; signoff extract, tt).
+
+## Sequencer bench and reset test (issue 7)
+
+The command bench `seq` (benches/seq.py) compiles and runs two testbenches in Icarus 13 and
+prints `failures` and `unknowns`. tb/juramp_seq_tb.sv clocks the sequencer at 1 MHz and drives
+two copies of the channel's model (model/juramp_channel.sv) from its switches. One copy keeps the
+model's typical defaults. The other carries a 12 mV output offset, so it parks 12 mV from its DC
+level and meets the 5 mV check at ready only if SETTLE has run. A monitor judges every change of
+the outputs: the code must be a state, follow the table's order, change exactly one switch, and
+raise ready only as fs_m falls. On free-running wakes with fs_count 0, 1, 80 and 255 it also
+checks each state's length and the synchroniser's 2.5 cycles from pd's fall (pd falls on a
+falling clock edge). pd and rst_n are then asserted inside every state, with the clock running
+and with it stopped, and the outputs must be OFF 1 ns later. After a release with the clock
+stopped, the sequencer must hold OFF until the clock returns and reach BIAS on its third edge.
+tb/juramp_seq_reset_tb.sv checks every output of three sequencers for X or Z: one held in reset
+from time 0 with its clock running, and one each cleared by rst_n and by pd before any clock
+edge, then every half cycle for 200 cycles after the release.
+
+`signoff sim signoff/juramp.toml seq --corner tt` (model first cut 6effffb): failures = 0 over
+740 checks, unknowns = 0 over 7218. The model's out as ready rose was within 0.0001 mV of its
+DC level on the wakes with fs_count 80 and 255, and within 0.66 mV 5 us later, once the model's
+frozen-noise draw had landed (a copy of the bench that printed the errors). With fs_count 0 and 1
+the offset copy was 10.4 mV short of its DC level, so that copy is judged only from fs_count 80 up.
+
+**Every check passed on its first run.** To show that the checks can fail, copies of
+rtl/juramp_seq.sv were changed by hand and run through both testbenches: SOFT one cycle short
+gave 4 failures, BIAS one cycle short 4, fs_count 0 acting as 2 gave 1, SETTLE cut to one cycle
+12 (with the offset copy's out 10.4 mV off at ready), a one-flop synchroniser 16, no asynchronous
+clear 60 failures and 12 unknowns, a RELEASE code that changes two switches 94, the state left
+out of the clear 137 failures and 18 unknowns, and ready left undriven 383 failures and 1203
+unknowns.
+
+**The planted fault.** tests/faults/ready_early.patch decodes ready from the next state, so it
+rises in the last cycle of SOFT. On a patched copy, `signoff sim signoff/juramp.toml seq --corner
+tt` printed failures = 61 (20 wakes, each flagged as ready rising before RECORD, as an unknown code
+and as an out-of-order step, plus the unknown code at time 0) and unknowns = 0. tests/
+test_seq_bench.py repeats this on a copy. The full `signoff run --only faults` was not run.
+
+**$countones miscounted in Icarus 13.** In a small test program compiled with `iverilog
+-g2012`, `$countones(a ^ b)` of two 5-bit variables whose difference has two ones gave 18, and
+17 on a later compile. The monitor counts the changed switches in a loop instead. Note also that
+`before` and `instance` are keywords under -g2012, so names using them fail to compile.
+
+**A precaution not yet needed.** The monitor judges each change 10 ps after it, in case outputs
+decoded through logic settle over several delta cycles. Judging at once gave the same 740 checks
+and no failure with the present RTL, in which every output comes from a flop.
