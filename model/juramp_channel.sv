@@ -1,26 +1,28 @@
 `timescale 1ns / 1ps
 
 module juramp_channel #(
-  // supply and reference
+  // reference, output level and swing
   parameter real vref       = 0.9,
-  parameter real offset     = 0.0,
-  parameter real out_min    = 0.1,
-  parameter real out_max    = 1.7,
+  parameter real offset     = 0.31e-3,
+  parameter real out_min    = 0.084,
+  parameter real out_max    = 1.751,
 
-  // capacitors
+  // electrode, feedback, input and integrator capacitances
   parameter real c_el       = 78.5e-12,
-  parameter real c_f        = 0.699e-12,
-  parameter real c_in       = 0.5e-12,
-  parameter real c_i        = 15.0e-12,
+  parameter real c_f        = 0.6994e-12,
+  parameter real c_fp       = 2.22e-15,
+  parameter real c_in       = 1.291e-12,
+  parameter real c_i        = 14.98e-12,
+  parameter real c_c        = 2.22e-15,
 
   // main amplifier A1 into its load
-  parameter real a_ol       = 4190.0,
-  parameter real gbw        = 1.6e6,
+  parameter real a_ol       = 6112.0,
+  parameter real gbw        = 1.585e6,
 
-  // resistors
-  parameter real r_eq       = 4.6e12,
-  parameter real r_fs       = 4.7e5,
-  parameter real r_m        = 1.4e7,
+  // pseudo-resistor, fast-settle and soft resistances
+  parameter real r_eq       = 5.235e12,
+  parameter real r_fs       = 5.207e5,
+  parameter real r_m        = 1.4125e7,
 
   // noise frozen on the electrode node when S3 opens, rms at out
   parameter real frozen_rms = 0.81e-3,
@@ -36,14 +38,19 @@ module juramp_channel #(
 
   localparam real pi = 3.14159265358979;
 
-  // mid-band gain and feedback factor
-  localparam real c_total = c_el + c_f + c_in;
-  localparam real beta    = c_f / c_total;
-  localparam real gain    = (c_el / c_f) / (1.0 + 1.0 / (beta * a_ol));
+  // feedback factor and closed-loop gains of A1
+  localparam real c_fb     = c_f + c_fp;
+  localparam real beta     = c_fb / (c_el + c_fb + c_in);
+  localparam real loss     = 1.0 + 1.0 / (beta * a_ol);
+  localparam real gain_vi  = (1.0 / beta) / loss;
+
+  // out couples into s through c_c, and the integrator returns it through vi
+  localparam real servo_c  = 1.0 + gain_vi * c_c / c_i;
+  localparam real gain     = (c_el / c_fb) / loss / servo_c;
 
   // corners and time constants
-  localparam real w_high   = 2.0 * pi * gbw * beta;
-  localparam real w_servo  = (1.0 + c_el / c_f) / (r_eq * c_i);
+  localparam real w_high   = 2.0 * pi * gbw * (beta + 1.0 / a_ol);
+  localparam real w_servo  = gain_vi / (r_eq * c_i * servo_c);
   localparam real tau_fs   = r_fs * c_i;
   localparam real tau_m    = r_m * c_f;
   localparam real tau_hold = r_eq * c_i;

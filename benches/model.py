@@ -1,0 +1,353 @@
+"""model: the real-number model's agreement with the transistors, a command bench.
+
+signoff runs it once a corner from the project's root with SIGNOFF_HEADER, SIGNOFF_NETLIST and
+SIGNOFF_DIR. Three steps, sharing nothing with other benches:
+
+  blocks  one ngspice run of the leaf blocks side by side, each alone, on one bias cell, with the
+          simulator's ground on the reference: A1's open-loop gain and gain-bandwidth into the
+          2 pF load and C_f; A1's input capacitance and its coupling to out; the capacitance of
+          the settle network and R_f at x, and of R_eq and S1 from out to s; R_eq, R_fs and R_m as
+          small-signal resistances in the RECORD, SETTLE and SOFT states; A2's offset as a
+          follower and the leakage into s; A1's output swing; the kit's MIM values for the
+          design's C_f unit (18.55 x 18.55 um) and C_I (nine 28.7 x 28.7 um units)
+  model   writes those as the model's parameters and runs model/juramp_tone_tb.sv in Icarus: a
+          1 kHz tone after one wake-up; the gain is the least-squares amplitude of out over that
+          of the tissue
+  spice   the channel's own gain at 1 kHz, recording state, from the tissue source through the
+          electrode (benches/rig.inc)
+
+Prints the model's parameters, model_gain_db, spice_gain_db and gain_err_db (their difference in
+magnitude). Exits non-zero, printing no gain_err_db, when a run fails or a figure is missing.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path.cwd()
+C_EL = 78.5e-12          # the electrode of the bench conditions
+TONE_HZ = 1e3
+ERRORS = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|Timestep too small|"
+                    r"failed to load|Unable to open|no such vector|could not find", re.I | re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+def tone_fit(time, signal, freq):
+    """Amplitude of the tone at freq in signal, least squares with an offset and a slope beside it."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 8:
+        raise BenchError("tone fit: time and signal must be equal columns of at least 8 samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise BenchError("tone fit: a sample is not finite")
+    if time[-1] - time[0] < 2.0 / freq or np.any(np.diff(time) <= 0):
+        raise BenchError("tone fit: the record must rise in time over at least two periods")
+    phase = 2 * math.pi * freq * time
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(time), time - time.mean()])
+    coef, *_ = np.linalg.lstsq(basis, signal, rcond=None)
+    return math.hypot(coef[0], coef[1])
+
+
+def read_tone(path):
+    """Columns time, tissue and out of the model's tone run."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise BenchError(f"tone record: {error}")
+    if not lines or lines[0].split() != ["time", "tissue", "out"]:
+        raise BenchError(f"{path}: no 'time tissue out' header")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise BenchError(f"{path}:{number}: not a row of numbers")
+        if len(row) != 3:
+            raise BenchError(f"{path}:{number}: {len(row)} columns, not 3")
+        rows.append(row)
+    if not rows:
+        raise BenchError(f"{path}: no samples")
+    data = np.array(rows)
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def tone_gain(path, freq):
+    time, tissue, out = read_tone(path)
+    source = tone_fit(time, tissue, freq)
+    if source <= 0:
+        raise BenchError(f"{path}: no tone at the tissue")
+    return tone_fit(time, out, freq) / source
+
+
+def gain_error_db(model_gain, spice_gain_db):
+    if not (model_gain > 0 and math.isfinite(model_gain) and math.isfinite(spice_gain_db)):
+        raise BenchError("gain error: the gains are not finite, positive figures")
+    return abs(20 * math.log10(model_gain) - spice_gain_db)
+
+
+def deck(title, body, rigs=()):
+    lines = [f"* {title}", f'.include "{os.environ["SIGNOFF_HEADER"]}"',
+             f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+    if rigs:
+        lines.append(f".include {ROOT}/cells/juramp_channel.spice")
+    lines += [f".include {ROOT}/benches/{rig}" for rig in rigs]
+    return "\n".join(lines + [body, ".end", ""])
+
+
+def ngspice(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or ERRORS.search(log):
+        bad = [line for line in log.splitlines() if ERRORS.search(line)][:2]
+        raise BenchError(f"ngspice {name}: exit {done.returncode}; {' | '.join(bad)}; see {folder}/{name}.log")
+    if "Transient op finished" in log:
+        raise BenchError(f"ngspice {name}: the operating point converged only by the transient fallback")
+    return log
+
+
+def value(log, name, run):
+    found = re.findall(rf"(?im)^{re.escape(name)}\s*=\s*(\S+)", log)
+    try:
+        number = float(found[-1])
+    except (IndexError, ValueError):
+        raise BenchError(f"ngspice {run}: printed no {name}")
+    if not math.isfinite(number):
+        raise BenchError(f"ngspice {run}: {name} is not finite")
+    return number
+
+
+BLOCKS = """
+* supplies and reference, ground on vref
+vsupp vdd 0 {vdd/2}
+vsupn 0 sub {vdd/2}
+iref ibias sub 0.5u
+ven en sub {vdd}
+xbias vdd sub ibias en vbp vcn enb juramp_bias
+
+* kit MIM units of the design's geometry
+xcfu cfa sub sky130_fd_pr__cap_mim_m3_1 w=18.55 l=18.55
+xciu cia sub sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+vcfa cfa sub 0
+vcia cia sub 0
+
+* A1 open loop, out returned to inn through 10 GH and held there for ac; load 2 pF and C_f
+vol inp_ol 0 dc 0 ac 0
+xa1ol vdd sub inp_ol inn_ol out_ol vbp vcn en juramp_ota
+lol out_ol inn_ol 1e10
+chol inn_ol 0 1
+clol out_ol sub 2p
+xcfol inn_ol out_ol sky130_fd_pr__cap_mim_m3_1 w=18.55 l=18.55
+cwol out_ol sub 20f
+
+* A1 input capacitance: follower at dc, inn driven and out held through 1 F for ac
+vin inp_in 0 dc 0
+xa1in vdd sub inp_in inn_in out_in vbp vcn en juramp_ota
+lin out_in inn_in 1e10
+vdi di 0 dc 0 ac 0
+cdi di inn_in 1
+vdo do 0 dc 0 ac 0
+cdo do out_in 1
+
+* A1 output swing, inn at vref and inp 100 mV to either side
+vsw inp_sw 0 dc 0
+xa1sw vdd sub inp_sw 0 out_sw vbp vcn en juramp_ota
+clsw out_sw sub 2p
+
+* A2 as a follower
+xa2 vdd sub 0 a2o a2o vbp enb juramp_opamp
+
+* settle network, R_f and R_eq with out, x, s and vi held at vref
+vpark park sub 0
+vfsr fs_r sub 0
+vfsc fs_c sub 0
+vfsm fs_m sub 0
+vpo po 0 dc 0 ac 0
+vpx px 0 dc 0 ac 0
+vps ps 0 dc 0 ac 0
+vpi pi 0 dc 0
+xsettle vdd sub park fs_r fs_c fs_m po px ps pi 0 vbp juramp_settle
+xrf px po sub juramp_pseudores
+xreq ps po sub juramp_pseudores
+
+.control
+option reltol=1e-4 abstol=1e-18 vntol=1e-9
+
+* recording state: dc
+op
+let cap_f = @c.xcfu.c1[capacitance]
+let cap_i = 9 * @c.xciu.c1[capacitance]
+let offset_a2 = v(a2o)
+let leak_s = i(vps)
+print cap_f cap_i offset_a2 leak_s
+alter @vsw[dc] = 0.1
+op
+let swing_hi = v(out_sw)
+print swing_hi
+alter @vsw[dc] = -0.1
+op
+let swing_lo = v(out_sw)
+print swing_lo
+alter @vsw[dc] = 0
+op
+
+* A1 open loop
+alter @vol[acmag] = 1
+ac lin 1 1 1
+let a_ol = mag(v(out_ol))
+print a_ol
+ac lin 1 10k 10k
+let gbw = mag(v(out_ol)) * 10k
+print gbw
+alter @vol[acmag] = 0
+
+* A1 input: inn driven, out held
+alter @vdi[acmag] = 1
+ac lin 1 1k 1k
+let c_a1_in = -imag(i(vdi)) / 6283.18531
+print c_a1_in
+alter @vdi[acmag] = 0
+
+* x driven: settle network and R_f
+alter @vpx[acmag] = 1
+ac lin 1 1k 1k
+let c_x = -imag(i(vpx)) / 6283.18531
+let c_xo = imag(i(vpo)) / 6283.18531
+print c_x c_xo
+alter @vpx[acmag] = 0
+
+* out driven: coupling into s, and R_eq at 1 uHz
+alter @vpo[acmag] = 1
+ac lin 1 1k 1k
+let c_os = imag(i(vps)) / 6283.18531
+print c_os
+ac lin 1 1u 1u
+let r_eq = 1 / real(i(vps))
+print r_eq
+
+* SETTLE: R_fs from out to s
+alter @vpark[dc] = 0
+alter @vfsr[dc] = {vdd}
+alter @vfsc[dc] = {vdd}
+alter @vfsm[dc] = {vdd}
+op
+ac lin 1 1 1
+let r_fs = 1 / real(i(vps))
+print r_fs
+
+* SOFT: R_m from out to x
+alter @vfsr[dc] = 0
+alter @vfsc[dc] = 0
+op
+ac lin 1 1 1
+let r_m = 1 / real(i(vpx))
+print r_m
+.endc"""
+
+SPICE_GAIN = """
+vsig tissue vref dc 0 ac 1
+.control
+op
+ac lin 1 1k 1k
+let spice_gain_db = db(mag(v(out)))
+print spice_gain_db
+.endc"""
+
+# block figures and the bounds outside which a run has gone wrong
+FIGURES = {
+    "cap_f": (0.3e-12, 1.5e-12), "cap_i": (5e-12, 30e-12), "offset_a2": (-0.05, 0.05),
+    "leak_s": (-1e-9, 1e-9), "swing_hi": (0.2, 1.2), "swing_lo": (-1.2, -0.2),
+    "a_ol": (100, 1e6), "gbw": (1e5, 1e8), "c_a1_in": (0, 5e-12),
+    "c_x": (0, 2e-12), "c_xo": (-1e-13, 1e-13), "c_os": (-1e-13, 1e-13),
+    "r_eq": (1e8, 1e18), "r_fs": (1e4, 1e7), "r_m": (1e5, 1e9),
+}
+
+
+def blocks(folder, vdd):
+    log = ngspice(folder, "model_blocks", deck("model: leaf blocks alone, ground on vref",
+                                               BLOCKS.replace("{vdd}", f"{vdd:.6g}")))
+    figure = {}
+    for name, (low, high) in FIGURES.items():
+        figure[name] = value(log, name, "model_blocks")
+        if not low <= figure[name] <= high:
+            raise BenchError(f"model_blocks: {name} = {figure[name]:g} lies outside [{low:g}, {high:g}]")
+    return figure
+
+
+def parameters(figure, vdd):
+    """The model's parameters from the block figures. C_f is the design's MIM unit alone; what
+    couples x to out besides it (A1, the switches, R_f) and what loads x are kept apart."""
+    vref = vdd / 2
+    drop = -figure["leak_s"] * figure["r_eq"]
+    return {
+        "vref": vref,
+        "offset": figure["offset_a2"] + drop,
+        "out_min": vref + figure["swing_lo"],
+        "out_max": vref + figure["swing_hi"],
+        "c_el": C_EL,
+        "c_f": figure["cap_f"],
+        "c_fp": figure["c_xo"],
+        "c_in": figure["c_a1_in"] + figure["c_x"] - figure["c_xo"],
+        "c_i": figure["cap_i"],
+        "c_c": figure["c_os"],
+        "a_ol": figure["a_ol"],
+        "gbw": figure["gbw"],
+        "r_eq": figure["r_eq"],
+        "r_fs": figure["r_fs"],
+        "r_m": figure["r_m"],
+    }
+
+
+def run_model(folder, params):
+    (folder / "juramp_params.svh").write_text(
+        "".join(f"defparam dut.{name} = {number:.9g};\n" for name, number in params.items()))
+    compiled = folder / "model_tone.vvp"
+    steps = [["iverilog", "-g2012", "-DJURAMP_PARAMS", f"-I{folder}", "-o", str(compiled),
+              str(ROOT / "model/juramp_tone_tb.sv"), str(ROOT / "model/juramp_channel.sv")],
+             ["vvp", "-n", str(compiled), f"+out={folder / 'model_tone.dat'}"]]
+    log = ""
+    for step in steps:
+        done = subprocess.run(step, cwd=folder, capture_output=True, text=True)
+        log += done.stdout + done.stderr
+        (folder / "model_icarus.log").write_text(log)
+        if done.returncode != 0 or re.search(r"(?i)\berror\b|fatal", done.stdout + done.stderr):
+            raise BenchError(f"{step[0]}: exit {done.returncode}; see {folder}/model_icarus.log")
+    corners = {name: value(log, name, "model_tone") for name in ("gain_db", "f_low_hz", "f_high_hz")}
+    return tone_gain(folder / "model_tone.dat", TONE_HZ), corners
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    params = parameters(blocks(folder, vdd), vdd)
+    for name, number in params.items():
+        print(f"model_{name} = {number:.6g}")
+    model_gain, corners = run_model(folder, params)
+    for name, number in corners.items():
+        print(f"model_{name.replace('gain_db', 'midband_db')} = {number:.5g}")
+    log = ngspice(folder, "model_spice", deck("model: the channel's gain at 1 kHz, recording", SPICE_GAIN,
+                                              rigs=("rig.inc", "ctl_record.inc")))
+    spice_db = value(log, "spice_gain_db", "model_spice")
+    print(f"model_gain_db = {20 * math.log10(model_gain):.5g}")
+    print(f"spice_gain_db = {spice_db:.5g}")
+    print(f"gain_err_db = {gain_error_db(model_gain, spice_db):.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"model: no figure: {error}", file=sys.stderr)
+        sys.exit(1)
