@@ -549,16 +549,18 @@ tb/juramp_seq_reset_tb.sv checks every output of three sequencers for X or Z: on
 from time 0 with its clock running, and one each cleared by rst_n and by pd before any clock
 edge, then every half cycle for 200 cycles after the release.
 
-`signoff sim signoff/juramp.toml seq --corner tt` (model first cut 6effffb): failures = 0 over
-740 checks, unknowns = 0 over 7218. The model's out as ready rose was within 0.0001 mV of its
-DC level on the wakes with fs_count 80 and 255, and within 0.66 mV 5 us later, once the model's
-frozen-noise draw had landed (a copy of the bench that printed the errors). With fs_count 0 and 1
-the offset copy was 10.4 mV short of its DC level, so that copy is judged only from fs_count 80 up.
+`signoff sim signoff/juramp.toml seq --corner tt` (model at c338e6a, its tt defaults from the
+block run): failures = 0 over 740 checks, unknowns = 0 over 7218. The model's out as ready rose
+was within 0.0004 mV of its DC level on the wakes with fs_count 80 and 255, and within 0.66 mV
+5 us later, once the model's frozen-noise draw had landed (a copy of the bench that printed the
+errors). With fs_count 0 and 1 the offset copy was 10.6 mV short of its DC level, so that copy is
+judged only from fs_count 80 up. The first cut of the model (6effffb) gave the same counts.
 
 **Every check passed on its first run.** To show that the checks can fail, copies of
-rtl/juramp_seq.sv were changed by hand and run through both testbenches: SOFT one cycle short
+rtl/juramp_seq.sv were changed by hand and run through both testbenches (same counts with
+either model): SOFT one cycle short
 gave 4 failures, BIAS one cycle short 4, fs_count 0 acting as 2 gave 1, SETTLE cut to one cycle
-12 (with the offset copy's out 10.4 mV off at ready), a one-flop synchroniser 16, no asynchronous
+12 (with the offset copy's out 10.4 to 10.6 mV off at ready), a one-flop synchroniser 16, no asynchronous
 clear 60 failures and 12 unknowns, a RELEASE code that changes two switches 94, the state left
 out of the clear 137 failures and 18 unknowns, and ready left undriven 383 failures and 1203
 unknowns.
