@@ -13,6 +13,8 @@
 #   make setup     the Python packages the scripts and tests import (numpy, pytest)
 #   make cosim     the sequencer's ngspice d_cosim library (build/seq/juramp_seq_cosim.so)
 #   make lint synth  the sequencer through Verilator's lint and Yosys' synthesis
+#   make flow      the sequencer through the kit's stock OpenROAD flow (build/flow), then its
+#                  routing and DRC violations and its slack at the slow and fast corners
 #   make clean
 
 PYTHON ?= python3
@@ -21,7 +23,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup cosim layout lint synth typical pytest test corners crossings docs clean
+.PHONY: all setup cosim layout lint synth flow typical pytest test corners crossings docs clean
 all: cosim layout
 
 # the Python packages that the measurement scripts and tests import
@@ -42,6 +44,9 @@ lint:
 
 synth:
 	$(MAKE) -C rtl synth
+
+flow:
+	flow/run.sh
 
 typical: setup cosim layout
 	signoff sim signoff/juramp.toml wakeup record --corner tt
