@@ -21,16 +21,17 @@ def read(path):
 
 def route_violations(text):
     """Detailed routing's last violation count and the last antenna check's count of violating nets."""
-    if "DRT-0198" not in text:
+    end = text.rfind("[INFO DRT-0198]")
+    if end < 0:
         raise ReportError("the route log has no end of detailed routing (DRT-0198)")
-    drc = re.findall(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.", text)
+    drc = re.findall(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.", text[:end])
     if not drc:
         raise ReportError("the route log has no violation count (DRT-0199)")
 
-    # check_antennas runs after the router's own repair, so its last report is the final one
-    nets = re.findall(r"\[INFO ANT-0002\] Found (\d+) net violations\.", text)
+    # the flow reroutes after each antenna repair, so only a check after the last routing counts
+    nets = re.findall(r"\[INFO ANT-0002\] Found (\d+) net violations\.", text[end:])
     if not nets:
-        raise ReportError("the route log has no antenna check (ANT-0002)")
+        raise ReportError("the route log has no antenna check after routing (ANT-0002)")
     return int(drc[-1]), int(nets[-1])
 
 
