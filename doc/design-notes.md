@@ -531,3 +531,67 @@ corner and keeps its size.
 when the layout joined: the channel benches simulate the C-only extraction, which carries the tail
 well's 0.37 pF to the substrate and the trunks' coupling (inn to out under 6 fF once a supply
 trunk runs between them, from 14 fF with the trunks in port order; signoff extract, tt).
+
+## Sequencer flow (issue 7)
+
+The sequencer is placed and routed by the kit's stock OpenROAD flow (ORFS, platform sky130hd)
+through flow/run.sh, which `make flow` and the flow bench both call. The flow runs out of tree:
+its work folder is build/flow, or the bench's own run folder ($SIGNOFF_DIR/orfs), and $FLOW_HOME
+is only read. Yosys reads the SystemVerilog through read_slang (SYNTH_HDL_FRONTEND = slang). After
+the flow the script runs the platform's KLayout DRC deck on 6_final.gds and one OpenSTA session
+(flow/sta.tcl) on 6_final.odb with the flow's SPEF and both corners' Liberty. flow/figures.py then
+prints the bench's figures. The violations figure is the last detailed-routing count, plus the
+violating nets of the antenna check after the last routing, plus KLayout's markers. The slacks
+are the worst over the two corners. A failed step, a missing report, an unparsed slack, a slack
+with no path behind it, or any finding of check_setup makes the script exit non-zero with no
+figure.
+
+The repair corners are sky130_fd_sc_hd ss_n40C_1v60 (slow) and ff_n40C_1v95 (fast), which lie
+outside the channel's 0 to 70 °C and 1.7 to 1.9 V at both ends, with HOLD_SLACK_MARGIN = 0.1 ns.
+flow/constraint.sdc sets these constraints:
+
+| port | constraint | reason |
+|---|---|---|
+| clk | 1000 ns, uncertainty 1.0 ns setup and 0.1 ns hold | the channel's 1 MHz clock |
+| fs_count[7:0] | input delay 0 to 200 ns | a register of the chip in the same clock domain |
+| en, park, fs_r, fs_c, fs_m, ready | output delay 0 to 200 ns, 10 fF | the settle network's switch inverters and wire |
+| pd, rst_n | set_max_delay 20 ns without clock latency, no hold or removal check | asynchronous clear (below) |
+| every input | driven by sky130_fd_sc_hd__buf_2 | on-chip logic |
+
+Cells and nets carry a 5 % derate (set_timing_derate -early 0.95, -late 1.05) in the flow and in
+the figures' session. pd and rst_n clear every flop through one AND gate. Their release can fall
+at any phase of the clock, because in OFF every flop's next value equals its reset value, and the
+only flop that then loads a 1 (run_sync[0]) is retimed by run_sync[1]. They therefore keep only a
+bound on how late the clear reaches the last flop, which is what the setup figure checks.
+
+Figures (`make flow`, and `signoff sim signoff/juramp.toml flow`, which gave the same numbers):
+
+| figure | value | path |
+|---|---|---|
+| violations | 0 | routing 0, antenna 0, KLayout DRC 0 |
+| setup_slack_ns | 19.045 | slow: pd to count_q[0]'s set pin, against the 20 ns bound |
+| hold_slack_ns | 0.103 | fast: run_sync[0] to run_sync[1] |
+
+The worst register path (fs_count[0] to count_q[1]) has 793 ns of setup slack at the slow corner.
+The routed block has 16 flops and 185 standard cells without fill (46 taps, 28 timing-repair
+buffers, 3 clock buffers) on a 60.9 um by 60.9 um die. A whole run takes about 3 minutes on two
+cores. doc/seq_layout.png is drawn from build/flow by flow/png.py.
+
+**The hot slow Liberty was not the slow one.** The first flow repaired at ss_100C_1v60. Timing
+the same routed design (build/flow, flow/sta.tcl) with ss_n40C_1v60 read a setup slack of 18.82 ns
+against 19.09 ns, since at 1.6 V the sky130_fd_sc_hd cells are slower cold than hot. Fix: the slow
+corner is ss_n40C_1v60. The fast corner stays ff_n40C_1v95, because ff_100C_1v95 read a larger
+hold slack (0.120 ns against 0.1075 ns on that design).
+
+**The platform's DRC deck asks for four threads.** sky130hd.lydrc sets threads(4), more than the
+two cores that a run may take. Fix: run.sh runs a copy of the deck, made at run time in the work
+folder, with threads(1) (7 s on this block).
+
+**report_worst_slack takes no corner.** The first flow/sta.tcl stopped with STA-0562 on
+`report_worst_slack -corner`, and run.sh failed as it must. Fix: `worst_slack -max|-min -corner`.
+
+Not done: the flow's own LVS (`make lvs` fails as installed) is not run. Both corners use the
+flow's one OpenRCX extraction, not a minimum and a maximum RC. The port budgets from the mean
+clock arrival that the sign-off's timing check of a digital block asks for are not used, because
+this configuration is of kind models and has no such check, so the SDC times the ports from the
+ideal clock edge, and the stock flow repairs after clock tree synthesis as it is.
