@@ -13,6 +13,10 @@
 #   make setup     the Python packages the scripts and tests import (numpy, pytest)
 #   make cosim     the sequencer's ngspice d_cosim library (build/seq/juramp_seq_cosim.so)
 #   make lint synth  the sequencer through Verilator's lint and Yosys' synthesis
+#   make model-record  10 s of spikes over a local field potential through the channel's model
+#   make model-wake    50 power-down and wake-up cycles of the model, driven by the sequencer;
+#                  each wake must land within 5 mV (MODEL_PARAMS=folder of a model bench run
+#                  takes that corner's parameters for either, tt by default)
 #   make clean
 
 PYTHON ?= python3
@@ -21,7 +25,8 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup cosim layout lint synth typical pytest test corners crossings docs clean
+.PHONY: all setup cosim layout lint synth typical pytest test corners crossings docs model-record \
+  model-wake clean
 all: cosim layout
 
 # the Python packages that the measurement scripts and tests import
@@ -65,6 +70,23 @@ crossings: setup cosim layout
 	-signoff sim benches/crossings/juramp_ota_crossings.toml ota --corner $(CROSSINGS) \
 	  -j 4 --samples 0 --out build/crossings_ota
 	$(PYTHON) doc/crossings.py
+
+# the model's parameters: its tt defaults, or juramp_params.svh in MODEL_PARAMS
+MODEL_PARAMS ?=
+MODEL_FLAGS := -g2012 $(if $(MODEL_PARAMS),-DJURAMP_PARAMS -I$(MODEL_PARAMS))
+
+model-record:
+	mkdir -p build/model
+	iverilog $(MODEL_FLAGS) -o build/model/record.vvp model/juramp_record_tb.sv model/juramp_channel.sv
+	vvp -n build/model/record.vvp | tee build/model/record.log
+	grep -q '^model_record = pass' build/model/record.log
+
+model-wake:
+	mkdir -p build/model
+	iverilog $(MODEL_FLAGS) -o build/model/wake.vvp model/juramp_wake_tb.sv model/juramp_channel.sv \
+	  rtl/juramp_seq.sv
+	vvp -n build/model/wake.vvp | tee build/model/wake.log
+	grep -q '^model_wake = pass' build/model/wake.log
 
 docs: layout
 	$(PYTHON) doc/results.py

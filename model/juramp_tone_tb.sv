@@ -19,6 +19,7 @@ module juramp_tone_tb;
   juramp_channel dut (.*);
 
 `ifdef JURAMP_PARAMS
+  `define JURAMP dut
   `include "juramp_params.svh"
 `endif
 
