@@ -1,0 +1,142 @@
+"""Tests of the model bench's measurement (benches/model.py) and of the model's tone run in Icarus."""
+import importlib.util
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+F0 = 1e3
+T = np.arange(0, 5e-3, 2e-6)
+
+
+def tone(amplitude, phase=0.0, freq=F0):
+    return amplitude * np.sin(2 * np.pi * freq * T + phase)
+
+
+def write(path, tissue, out, time=T):
+    rows = "".join(f"{t:.9e} {a:.9e} {b:.9e}\n" for t, a, b in zip(time, tissue, out))
+    path.write_text("time tissue out\n" + rows)
+    return path
+
+
+# tone fit
+def test_fit_reads_the_amplitude_beside_an_offset_and_a_drift():
+    signal = 0.9 + 40 * T + tone(0.25, phase=1.1)
+    assert bench.tone_fit(T, signal, F0) == pytest.approx(0.25, rel=1e-6)
+
+
+def test_fit_scales_with_the_amplitude():
+    assert bench.tone_fit(T, tone(0.5), F0) == pytest.approx(2 * bench.tone_fit(T, tone(0.25), F0), rel=1e-9)
+
+
+def test_fit_ignores_another_frequency():
+    assert bench.tone_fit(T, tone(0.25, freq=2 * F0), F0) < 0.02 * 0.25
+
+
+@pytest.mark.parametrize("time, signal", [
+    (T[:5], np.zeros(5)),
+    (T[:100], np.zeros(100)),
+    (T, np.where(T > 2e-3, np.nan, 0.0)),
+    (T[::-1], np.zeros(T.size)),
+])
+def test_fit_refuses_short_unordered_or_broken_records(time, signal):
+    with pytest.raises(bench.BenchError):
+        bench.tone_fit(time, signal, F0)
+
+
+# gain from a tone record
+def test_gain_is_out_over_tissue(tmp_path):
+    path = write(tmp_path / "tone.dat", tone(100e-6), 0.9 - tone(100e-6 * 112.0))
+    assert bench.tone_gain(path, F0) == pytest.approx(112.0, rel=1e-6)
+
+
+def test_gain_with_the_columns_swapped_reads_the_inverse(tmp_path):
+    path = write(tmp_path / "tone.dat", 0.9 - tone(100e-6 * 112.0), tone(100e-6))
+    assert bench.tone_gain(path, F0) == pytest.approx(1 / 112.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("case", ["model_tone_garbled.dat", "model_tone_columns.dat", "model_tone_missing.dat"])
+def test_gain_refuses_a_broken_or_missing_record(case):
+    with pytest.raises(bench.BenchError):
+        bench.tone_gain(CASES / case, F0)
+
+
+def test_gain_refuses_a_record_without_its_header(tmp_path):
+    path = write(tmp_path / "tone.dat", tone(100e-6), tone(1e-2))
+    path.write_text(path.read_text().split("\n", 1)[1])
+    with pytest.raises(bench.BenchError):
+        bench.tone_gain(path, F0)
+
+
+def test_gain_refuses_a_silent_tissue(tmp_path):
+    path = write(tmp_path / "tone.dat", np.zeros(T.size), tone(1e-2))
+    with pytest.raises(bench.BenchError):
+        bench.tone_gain(path, F0)
+
+
+# gain error
+@pytest.mark.parametrize("model_db, spice_db", [(41.0, 40.5), (40.5, 41.0), (40.0, 40.5), (40.5, 40.0)])
+def test_gain_error_is_the_magnitude_of_the_difference(model_db, spice_db):
+    assert bench.gain_error_db(10 ** (model_db / 20), spice_db) == pytest.approx(0.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("model_gain, spice_db", [(0.0, 40.0), (-112.0, 40.0), (math.nan, 40.0), (112.0, math.inf)])
+def test_gain_error_refuses_broken_gains(model_gain, spice_db):
+    with pytest.raises(bench.BenchError):
+        bench.gain_error_db(model_gain, spice_db)
+
+
+# parameters from block figures
+FIGURES = {"cap_f": 0.7e-12, "cap_i": 15e-12, "offset_a2": 0.2e-3, "leak_s": 1e-16, "swing_hi": 0.8,
+           "swing_lo": -0.7, "a_ol": 5000.0, "gbw": 1.6e6, "c_a1_in": 1.3e-12, "c_x": 9e-15, "c_xo": 2e-15,
+           "c_os": 2.5e-15, "r_eq": 5e12, "r_fs": 5e5, "r_m": 1.4e7}
+
+
+def test_parameters_from_the_block_figures():
+    params = bench.parameters(FIGURES, 1.8)
+    # current into s leaves through R_eq, so out sits below s
+    assert params["offset"] == pytest.approx(0.2e-3 - 0.5e-3)
+    assert params["out_min"] == pytest.approx(0.2) and params["out_max"] == pytest.approx(1.7)
+    assert params["c_f"] == 0.7e-12 and params["c_fp"] == 2e-15
+    assert params["c_in"] == pytest.approx(1.3e-12 + 7e-15)
+    assert params["c_c"] == 2.5e-15 and params["vref"] == 0.9
+
+
+# the model itself, in Icarus
+def run_tone(folder, params=None):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog (iverilog, vvp) is not installed")
+    flags = []
+    if params:
+        (folder / "juramp_params.svh").write_text(
+            "".join(f"defparam `JURAMP.{name} = {value!r};\n" for name, value in params.items()))
+        flags = ["-DJURAMP_PARAMS", f"-I{folder}"]
+    compiled = folder / "tone.vvp"
+    subprocess.run(["iverilog", "-g2012", *flags, "-o", str(compiled), str(ROOT / "model/juramp_tone_tb.sv"),
+                    str(ROOT / "model/juramp_channel.sv")], check=True)
+    done = subprocess.run(["vvp", "-n", str(compiled), f"+out={folder / 'tone.dat'}"], check=True,
+                          capture_output=True, text=True)
+    midband = float(done.stdout.split("gain_db = ")[1].split()[0])
+    return 20 * math.log10(bench.tone_gain(folder / "tone.dat", F0)), midband
+
+
+def test_model_tone_gain_follows_its_equation(tmp_path):
+    gain_db, midband_db = run_tone(tmp_path)
+    # 1 kHz lies an octave and more inside both corners at tt
+    assert gain_db == pytest.approx(midband_db, abs=0.05)
+    assert 40.0 < gain_db < 41.5
+
+
+def test_model_tone_gain_falls_6_db_with_twice_c_f(tmp_path):
+    gain_db, _ = run_tone(tmp_path, {"c_f": 2 * 0.6994e-12})
+    single_db, _ = run_tone(tmp_path)
+    assert single_db - gain_db == pytest.approx(6.0, abs=0.3)
