@@ -7,7 +7,7 @@ SIGNOFF_DIR. Three steps, sharing nothing with other benches:
           simulator's ground on the reference: A1's open-loop gain and gain-bandwidth into the
           2 pF load and C_f; A1's input capacitance and its coupling to out; the capacitance of
           the settle network and R_f at x, and of R_eq and S1 from out to s; R_eq, R_fs and R_m as
-          small-signal resistances in the RECORD, SETTLE and SOFT states; A2's offset as a
+          small-signal resistances (with R_f) in the RECORD, SETTLE and SOFT states; A2's offset as a
           follower and the leakage into s; A1's output swing; the kit's MIM values for the
           design's C_f unit (18.55 x 18.55 um) and C_I (nine 28.7 x 28.7 um units)
   model   writes those as the model's parameters and runs model/juramp_tone_tb.sv in Icarus: a
@@ -228,7 +228,7 @@ let c_xo = imag(i(vpo)) / 6283.18531
 print c_x c_xo
 alter @vpx[acmag] = 0
 
-* out driven: coupling into s, and R_eq at 1 uHz
+* out driven: coupling into s, and R_eq and R_f at 1 uHz
 alter @vpo[acmag] = 1
 ac lin 1 1k 1k
 let c_os = imag(i(vps)) / 6283.18531
@@ -236,6 +236,8 @@ print c_os
 ac lin 1 1u 1u
 let r_eq = 1 / real(i(vps))
 print r_eq
+let r_f = 1 / real(i(vpx))
+print r_f
 
 * SETTLE: R_fs from out to s
 alter @vpark[dc] = 0
@@ -271,7 +273,7 @@ FIGURES = {
     "leak_s": (-1e-9, 1e-9), "swing_hi": (0.2, 1.2), "swing_lo": (-1.2, -0.2),
     "a_ol": (100, 1e6), "gbw": (1e5, 1e8), "c_a1_in": (0, 5e-12),
     "c_x": (0, 2e-12), "c_xo": (-1e-13, 1e-13), "c_os": (-1e-13, 1e-13),
-    "r_eq": (1e8, 1e18), "r_fs": (1e4, 1e7), "r_m": (1e5, 1e9),
+    "r_eq": (1e8, 1e18), "r_f": (1e8, 1e18), "r_fs": (1e4, 1e7), "r_m": (1e5, 1e9),
 }
 
 
@@ -305,6 +307,7 @@ def parameters(figure, vdd):
         "a_ol": figure["a_ol"],
         "gbw": figure["gbw"],
         "r_eq": figure["r_eq"],
+        "r_f": figure["r_f"],
         "r_fs": figure["r_fs"],
         "r_m": figure["r_m"],
     }
@@ -312,7 +315,7 @@ def parameters(figure, vdd):
 
 def run_model(folder, params):
     (folder / "juramp_params.svh").write_text(
-        "".join(f"defparam dut.{name} = {number:.9g};\n" for name, number in params.items()))
+        "".join(f"defparam `JURAMP.{name} = {number:.9g};\n" for name, number in params.items()))
     compiled = folder / "model_tone.vvp"
     steps = [["iverilog", "-g2012", "-DJURAMP_PARAMS", f"-I{folder}", "-o", str(compiled),
               str(ROOT / "model/juramp_tone_tb.sv"), str(ROOT / "model/juramp_channel.sv")],
@@ -324,7 +327,8 @@ def run_model(folder, params):
         (folder / "model_icarus.log").write_text(log)
         if done.returncode != 0 or re.search(r"(?i)\berror\b|fatal", done.stdout + done.stderr):
             raise BenchError(f"{step[0]}: exit {done.returncode}; see {folder}/model_icarus.log")
-    corners = {name: value(log, name, "model_tone") for name in ("gain_db", "f_low_hz", "f_high_hz")}
+    corners = {name: value(log, name, "model_tone") for name in ("gain_db", "f_servo_hz", "f_feedback_hz", "f_low_hz",
+                                                        "f_high_hz")}
     return tone_gain(folder / "model_tone.dat", TONE_HZ), corners
 
 

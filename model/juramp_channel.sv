@@ -19,8 +19,9 @@ module juramp_channel #(
   parameter real a_ol       = 6112.0,
   parameter real gbw        = 1.585e6,
 
-  // pseudo-resistor, fast-settle and soft resistances
+  // pseudo-resistors, fast-settle and soft resistances
   parameter real r_eq       = 5.235e12,
+  parameter real r_f        = 5.235e12,
   parameter real r_fs       = 5.207e5,
   parameter real r_m        = 1.4125e7,
 
@@ -52,7 +53,8 @@ module juramp_channel #(
   localparam real w_high   = 2.0 * pi * gbw * (beta + 1.0 / a_ol);
   localparam real w_servo  = gain_vi / (r_eq * c_i * servo_c);
   localparam real tau_fs   = r_fs * c_i;
-  localparam real tau_m    = r_m * c_f;
+  localparam real tau_m    = r_m * r_f / (r_m + r_f) * c_fb;
+  localparam real tau_f    = r_f * c_fb;
   localparam real tau_hold = r_eq * c_i;
 
   // exact decay of each first-order section over one step
@@ -60,6 +62,7 @@ module juramp_channel #(
   localparam real k_servo  = $exp(-w_servo * step);
   localparam real k_fs     = $exp(-step / tau_fs);
   localparam real k_m      = $exp(-step / tau_m);
+  localparam real k_f      = $exp(-step / tau_f);
   localparam real k_hold   = $exp(-step / tau_hold);
 
   typedef enum {PARKED, SETTLE, FOLLOW, SOFT, RECORD} mode_t;
@@ -95,10 +98,11 @@ module juramp_channel #(
     tissue_lp = tissue + (tissue_lp - tissue) * k_high;
 
     // charge on the electrode
-    // S2 ties the electrode to out until SOFT, then R_m across C_f lets it follow the tissue
+    // S2 ties the electrode to out until SOFT; then R_m, and R_f alone in RECORD, across C_f let
+    // it follow the tissue
     case (mode)
       SOFT:    tissue_ref = tissue_lp + (tissue_ref - tissue_lp) * k_m;
-      RECORD:  ;
+      RECORD:  tissue_ref = tissue_lp + (tissue_ref - tissue_lp) * k_f;
       default: tissue_ref = tissue_lp;
     endcase
     signal = -gain * (tissue_lp - tissue_ref);
