@@ -98,7 +98,7 @@ def test_gain_error_refuses_broken_gains(model_gain, spice_db):
 # parameters from block figures
 FIGURES = {"cap_f": 0.7e-12, "cap_i": 15e-12, "offset_a2": 0.2e-3, "leak_s": 1e-16, "swing_hi": 0.8,
            "swing_lo": -0.7, "a_ol": 5000.0, "gbw": 1.6e6, "c_a1_in": 1.3e-12, "c_x": 9e-15, "c_xo": 2e-15,
-           "c_os": 2.5e-15, "r_eq": 5e12, "r_fs": 5e5, "r_m": 1.4e7}
+           "c_os": 2.5e-15, "r_eq": 5e12, "r_f": 4e12, "r_fs": 5e5, "r_m": 1.4e7}
 
 
 def test_parameters_from_the_block_figures():
@@ -109,6 +109,7 @@ def test_parameters_from_the_block_figures():
     assert params["c_f"] == 0.7e-12 and params["c_fp"] == 2e-15
     assert params["c_in"] == pytest.approx(1.3e-12 + 7e-15)
     assert params["c_c"] == 2.5e-15 and params["vref"] == 0.9
+    assert params["r_eq"] == 5e12 and params["r_f"] == 4e12
 
 
 # the model itself, in Icarus
