@@ -16,7 +16,7 @@
 #   make model-record  10 s of spikes over a local field potential through the channel's model
 #   make model-wake    50 power-down and wake-up cycles of the model, driven by the sequencer;
 #                  each wake must land within 5 mV (MODEL_PARAMS=folder of a model bench run
-#                  takes that corner's parameters for either, tt by default)
+#                  and FROZEN_RMS=volts take a corner's parameters for either, tt by default)
 #   make clean
 
 PYTHON ?= python3
@@ -71,9 +71,12 @@ crossings: setup cosim layout
 	  -j 4 --samples 0 --out build/crossings_ota
 	$(PYTHON) doc/crossings.py
 
-# the model's parameters: its tt defaults, or juramp_params.svh in MODEL_PARAMS
+# the model's parameters: its tt defaults, or juramp_params.svh in MODEL_PARAMS and the wakeup
+# bench's frozen-noise estimate in FROZEN_RMS (volts)
 MODEL_PARAMS ?=
-MODEL_FLAGS := -g2012 $(if $(MODEL_PARAMS),-DJURAMP_PARAMS -I$(MODEL_PARAMS))
+FROZEN_RMS ?=
+MODEL_FLAGS := -g2012 $(if $(MODEL_PARAMS),-DJURAMP_PARAMS -I$(MODEL_PARAMS)) \
+  $(if $(FROZEN_RMS),-DFROZEN_RMS=$(FROZEN_RMS))
 
 model-record:
 	mkdir -p build/model

@@ -33,6 +33,12 @@ module juramp_record_tb;
   `include "juramp_params.svh"
 `endif
 
+  // the corner's frozen-noise estimate, which the model bench does not make
+`ifdef FROZEN_RMS
+  defparam dut.frozen_rms = `FROZEN_RMS;
+  defparam quiet.frozen_rms = `FROZEN_RMS;
+`endif
+
   // biphasic spike as the transistor record bench draws it, 0.8 ms
   function automatic real spike(input real t);
     if (t < 0.0 || t >= 0.8e-3) return 0.0;

@@ -26,6 +26,11 @@ module juramp_wake_tb;
   `include "juramp_params.svh"
 `endif
 
+  // the corner's frozen-noise estimate, which the model bench does not make
+`ifdef FROZEN_RMS
+  defparam dut.frozen_rms = `FROZEN_RMS;
+`endif
+
   // 1 MHz clock
   initial begin
     clk = 0;
