@@ -49,20 +49,25 @@ module juramp_channel #(
   localparam real servo_c  = 1.0 + gain_vi * c_c / c_i;
   localparam real gain     = (c_el / c_fb) / loss / servo_c;
 
-  // corners and time constants
+  // corners
+  // R_f and R_m return out to its level through C_f in parallel with the servo, so their corners
+  // add to the servo's rather than follow it
   localparam real w_high   = 2.0 * pi * gbw * (beta + 1.0 / a_ol);
   localparam real w_servo  = gain_vi / (r_eq * c_i * servo_c);
+  localparam real w_f      = 1.0 / (r_f * c_fb);
+  localparam real w_m      = 1.0 / (r_m * c_fb);
+  localparam real w_low    = w_servo + w_f;
+  localparam real w_soft   = w_servo + w_f + w_m;
+
+  // follower states: the integrator alone, through R_fs or R_eq
   localparam real tau_fs   = r_fs * c_i;
-  localparam real tau_m    = r_m * r_f / (r_m + r_f) * c_fb;
-  localparam real tau_f    = r_f * c_fb;
   localparam real tau_hold = r_eq * c_i;
 
   // exact decay of each first-order section over one step
   localparam real k_high   = $exp(-w_high * step);
-  localparam real k_servo  = $exp(-w_servo * step);
+  localparam real k_low    = $exp(-w_low * step);
+  localparam real k_soft   = $exp(-w_soft * step);
   localparam real k_fs     = $exp(-step / tau_fs);
-  localparam real k_m      = $exp(-step / tau_m);
-  localparam real k_f      = $exp(-step / tau_f);
   localparam real k_hold   = $exp(-step / tau_hold);
 
   typedef enum {PARKED, SETTLE, FOLLOW, SOFT, RECORD} mode_t;
@@ -71,7 +76,7 @@ module juramp_channel #(
   real   tissue_lp;   // tissue through the upper pole
   real   tissue_ref;  // tissue level stored on the electrode
   real   signal;      // amplified signal at out
-  real   servo;       // servo's contribution to out, from vi
+  real   restore;     // what the servo and the feedback resistors add to out
   real   level;       // out before the swing limits
   integer draw;
 
@@ -89,7 +94,7 @@ module juramp_channel #(
     tissue_lp  = 0.0;
     tissue_ref = 0.0;
     signal     = 0.0;
-    servo      = -offset;
+    restore    = -offset;
     out        = vref;
   end
 
@@ -97,31 +102,24 @@ module juramp_channel #(
     // upper pole, input held over the step
     tissue_lp = tissue + (tissue_lp - tissue) * k_high;
 
-    // charge on the electrode
-    // S2 ties the electrode to out until SOFT; then R_m, and R_f alone in RECORD, across C_f let
-    // it follow the tissue
-    case (mode)
-      SOFT:    tissue_ref = tissue_lp + (tissue_ref - tissue_lp) * k_m;
-      RECORD:  tissue_ref = tissue_lp + (tissue_ref - tissue_lp) * k_f;
-      default: tissue_ref = tissue_lp;
-    endcase
+    // S2 ties the electrode to out until SOFT, so it stores the tissue's level there
+    if (mode != SOFT && mode != RECORD) tissue_ref = tissue_lp;
     signal = -gain * (tissue_lp - tissue_ref);
 
-    // servo through vi
     case (mode)
-      PARKED:  servo = -offset;
-      SETTLE:  servo = servo * k_fs;
-      FOLLOW:  servo = servo * k_hold;
-      SOFT:    servo = -signal + (servo + signal) * k_hold;
+      PARKED:  restore = -offset;
+      SETTLE:  restore = restore * k_fs;
+      FOLLOW:  restore = restore * k_hold;
+      SOFT:    restore = -signal + (restore + signal) * k_soft;
       RECORD: begin
         // the noise frozen when S3 opens, drawn once a wake
-        if (last_mode != RECORD) servo = servo + frozen_rms * $dist_normal(draw, 0, 1000000) / 1.0e6;
-        servo = -signal + (servo + signal) * k_servo;
+        if (last_mode != RECORD) restore = restore + frozen_rms * $dist_normal(draw, 0, 1000000) / 1.0e6;
+        restore = -signal + (restore + signal) * k_low;
       end
     endcase
 
     // swing limits; P1 holds out at vref while parked
-    level = (mode == PARKED) ? vref : vref + offset + servo + signal;
+    level = (mode == PARKED) ? vref : vref + offset + restore + signal;
     out   = (level > out_max) ? out_max : (level < out_min) ? out_min : level;
     last_mode = mode;
   end

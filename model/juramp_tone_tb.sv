@@ -13,7 +13,6 @@ module juramp_tone_tb;
 
   logic en, park, fs_r, fs_c, fs_m;
   real  tissue, out, t_record;
-  real  f_servo, f_feedback, f_sum;
   integer file;
   string path;
 
@@ -30,12 +29,9 @@ module juramp_tone_tb;
     if (file == 0) $fatal(1, "cannot write %s", path);
     $fdisplay(file, "time tissue out");
     $display("gain_db = %.6g", 20.0 * $log10(dut.gain));
-    f_servo = dut.w_servo / (2.0 * pi);
-    f_feedback = 1.0 / (2.0 * pi * dut.tau_f);
-    f_sum = f_servo ** 2 + f_feedback ** 2;
-    $display("f_servo_hz = %.6g", f_servo);
-    $display("f_feedback_hz = %.6g", f_feedback);
-    $display("f_low_hz = %.6g", $sqrt((f_sum + $sqrt(f_sum ** 2 + 4.0 * (f_servo * f_feedback) ** 2)) / 2.0));
+    $display("f_servo_hz = %.6g", dut.w_servo / (2.0 * pi));
+    $display("f_feedback_hz = %.6g", dut.w_f / (2.0 * pi));
+    $display("f_low_hz = %.6g", dut.w_low / (2.0 * pi));
     $display("f_high_hz = %.6g", dut.w_high / (2.0 * pi));
 
     // wake-up as the sequencer steps it at 1 MHz with fs_count = 80

@@ -113,7 +113,7 @@ def test_parameters_from_the_block_figures():
 
 
 # the model itself, in Icarus
-def run_tone(folder, params=None):
+def run_tone(folder, params=None, freq=F0):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("Icarus Verilog (iverilog, vvp) is not installed")
     flags = []
@@ -122,22 +122,38 @@ def run_tone(folder, params=None):
             "".join(f"defparam `JURAMP.{name} = {value!r};\n" for name, value in params.items()))
         flags = ["-DJURAMP_PARAMS", f"-I{folder}"]
     compiled = folder / "tone.vvp"
+    flags.append(f"-Pjuramp_tone_tb.freq={freq!r}")
     subprocess.run(["iverilog", "-g2012", *flags, "-o", str(compiled), str(ROOT / "model/juramp_tone_tb.sv"),
                     str(ROOT / "model/juramp_channel.sv")], check=True)
     done = subprocess.run(["vvp", "-n", str(compiled), f"+out={folder / 'tone.dat'}"], check=True,
                           capture_output=True, text=True)
-    midband = float(done.stdout.split("gain_db = ")[1].split()[0])
-    return 20 * math.log10(bench.tone_gain(folder / "tone.dat", F0)), midband
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    return 20 * math.log10(bench.tone_gain(folder / "tone.dat", freq)), float(figures["gain_db"]), figures
 
 
 def test_model_tone_gain_follows_its_equation(tmp_path):
-    gain_db, midband_db = run_tone(tmp_path)
+    gain_db, midband_db, _ = run_tone(tmp_path)
     # 1 kHz lies an octave and more inside both corners at tt
     assert gain_db == pytest.approx(midband_db, abs=0.05)
     assert 40.0 < gain_db < 41.5
 
 
 def test_model_tone_gain_falls_6_db_with_twice_c_f(tmp_path):
-    gain_db, _ = run_tone(tmp_path, {"c_f": 2 * 0.6994e-12})
-    single_db, _ = run_tone(tmp_path)
+    gain_db, _, _ = run_tone(tmp_path, {"c_f": 2 * 0.6994e-12})
+    single_db, _, _ = run_tone(tmp_path)
     assert single_db - gain_db == pytest.approx(6.0, abs=0.3)
+
+
+def test_model_is_3_db_down_at_its_upper_corner(tmp_path):
+    _, midband_db, figures = run_tone(tmp_path)
+    gain_db, _, _ = run_tone(tmp_path, freq=float(figures["f_high_hz"]))
+    assert gain_db - midband_db == pytest.approx(-3.01, abs=0.1)
+
+
+def test_model_is_3_db_down_at_its_lower_corner(tmp_path):
+    # R_eq and R_f a thousand times lower put the corner near 270 Hz, inside a short record
+    params = {"r_eq": 5.235e9, "r_f": 5.235e9}
+    _, midband_db, figures = run_tone(tmp_path, params)
+    gain_db, _, _ = run_tone(tmp_path, params, freq=float(figures["f_low_hz"]))
+    assert 200 < float(figures["f_low_hz"]) < 350
+    assert gain_db - midband_db == pytest.approx(-3.01, abs=0.1)
