@@ -531,3 +531,43 @@ corner and keeps its size.
 when the layout joined: the channel benches simulate the C-only extraction, which carries the tail
 well's 0.37 pF to the substrate and the trunks' coupling (inn to out under 6 fF once a supply
 trunk runs between them, from 14 fF with the trunks in port order; signoff extract, tt).
+
+## Model (issue 7)
+
+The model's parameters come from one ngspice run of the leaf blocks side by side on one bias
+cell, with the simulator's ground on vref as in the wakeup bench, so that the pseudo-resistors'
+small-signal resistance at 1 uHz and the leakage into s are resolved by vntol. At tt the ideal
+ratio C_el/C_f is 41.00 dB, and three figures bring the mid-band gain down to 40.67 dB: A1's
+open-loop gain (6112, 0.16 dB), the coupling from out into s (2.2 fF, 0.14 dB through C_I and the
+integrator) and the settle network's and R_f's capacitance from x to out (2.2 fF, 0.03 dB). A1's
+input capacitance (1.29 pF) moves it by 0.005 dB only. The upper pole takes another 0.02 dB at
+1 kHz. With these the model's gain at 1 kHz lies 0.038, 0.035 and 0.019 dB from
+the transistors' at tt, ss_cold and ff_hot (`signoff sim signoff/juramp.toml model --corner ...`,
+A1 extracted, the rest schematic).
+
+A1's own coupling from inn to out is not measured: with inn driven and out held, the current into
+out is dominated by A1's transconductance, whose phase lag at 1 kHz would read as capacitance. Only
+the capacitance into inn is taken from A1, and the coupling from x to out comes from the passive
+blocks.
+
+**Vectors lost between analyses.** The first block run printed no swing_hi and no a_ol (model
+bench, tt): a `let` made after one `op` or `ac` belongs to that analysis's plot, and the next
+analysis starts a new plot, so a `print` of both after a second analysis found nothing. The bench
+failed on the missing figure, as it must. Fix: each figure is printed right after its analysis.
+
+**A divide that ngspice refused.** `let c = -imag(i(vdi)) / (2 * pi * 1000)` in the ac plot
+stopped the run with "argument out of range for divide" (model bench, tt). The cause was not
+found. The constant 6283.18531 is written out instead.
+
+**f_low 10 % low from two sections in cascade.** The first model let R_f relax the electrode's
+charge as a high-pass section of its own, in cascade with the servo's. Its f_low came out 0.233,
+0.0051 and 30.6 Hz against the ac bench's 0.259, 0.0057 and 33.4 Hz. Writing the charge balance
+at x with the integrator shows that R_f (and R_m in SOFT) return out to its level through C_f in
+parallel with the servo, so the two corners add into one high-pass section, w_servo + 1/(R_f C_f),
+and the second pole left over lies near w_f / (R_eq C_I (w_servo + w_f)), far below. Fix: one
+restoring state at that sum. The model's f_low is now 0.268, 0.0059 and 34.9 Hz, 3.6 to 4.5 %
+above the ac bench.
+
+**A tone fit's leak.** The fit of a tone beside an offset and a linear drift reads a tone at twice
+the frequency as 1.2 % of its amplitude over 5 ms, because the drift term correlates with it
+(tests/test_model.py). The gain run has no second harmonic to speak of, so the test bound is 2 %.

@@ -1,0 +1,151 @@
+# juramp — channel model
+
+model/juramp_channel.sv is a real-number SystemVerilog model of one recording channel, for chip
+simulations and for records too long for the transistors. It runs in Icarus 13. The tissue
+signal, taken against vref, passes an upper pole, the closed-loop gain of the capacitive-feedback
+amplifier and one high-pass section, in which the servo (R_eq and C_I) and R_f across C_f return
+out to its level together, and out is clipped to the amplifier's swing. The wake-up modes follow the sequencer's outputs. Every
+first-order section is updated once per internal time step (0.25 us by default) with its exact
+exponential decay, the input being held over the step.
+
+## Ports
+
+| port | type | direction | meaning |
+|---|---|---|---|
+| en, park, fs_r, fs_c, fs_m | logic | in | the sequencer's outputs, as on the transistor channel |
+| tissue | real | in | signal at the tissue against vref, in volts |
+| out | real | out | output node voltage against vss, in volts (vref + offset at rest) |
+
+## Equations
+
+With C_fb = C_f + C_fp, the feedback factor, the loss from A1's finite gain and the gain from vi
+to out are
+
+    beta = C_fb / (C_el + C_fb + C_in)
+    loss = 1 + 1 / (beta A_OL)
+    G_vi = 1 / (beta loss)
+
+Out couples into the summing node through C_c, and the integrator returns that charge through vi,
+so the mid-band gain from the tissue to out is
+
+    G = (C_el / C_fb) / (loss (1 + G_vi C_c / C_I))
+
+The amplifier is inverting. R_f, and R_m in SOFT, return out to its level through C_fb in
+parallel with the servo, so their corners add to the servo's in one section:
+
+    w_high  = 2 pi GBW (beta + 1 / A_OL)
+    w_servo = G_vi / (R_eq C_I (1 + G_vi C_c / C_I))
+    w_low   = w_servo + 1 / (R_f C_fb)            RECORD
+    w_soft  = w_low + 1 / (R_m C_fb)              SOFT
+
+The charge balance at x also leaves a second pole near w_f / (R_eq C_I w_low), with
+w_f = 1 / (R_f C_fb), far below w_low; the model leaves it out.
+
+## Modes
+
+The mode is decoded from the control inputs in the order of the table. The noise frozen on the
+electrode node when S3 opens is drawn once a wake from a seeded normal generator, scaled by
+frozen_rms, and added to out at the first step of RECORD, after which the servo removes it.
+
+The signal is -G times the tissue (through the upper pole) less the level that the electrode
+stored when S2 opened. The restoring part is what the servo and the feedback resistors add to out.
+
+| mode | inputs | out | electrode | restoring part |
+|---|---|---|---|---|
+| PARKED | en = 0 or park = 1 | vref | follows the tissue | -offset |
+| SETTLE | fs_r = 1 | vref + offset + restoring | follows the tissue | decays with R_fs C_I |
+| FOLLOW | fs_c = 1 (RELEASE) | vref + offset + restoring | follows the tissue | decays with R_eq C_I |
+| SOFT | fs_m = 1 | vref + offset + restoring + signal | holds its level | high-pass at w_soft |
+| RECORD | all low | vref + offset + restoring + signal | holds its level | high-pass at w_low |
+
+## Parameters
+
+Every default is the tt figure of the model bench (`signoff sim signoff/juramp.toml model
+--corner tt`), except frozen_rms, which is the wakeup bench's frozen-noise estimate at tt
+(datasheet), and c_el, the electrode of the bench conditions. The model bench writes the others
+at each corner from runs of the leaf blocks, each alone, through the sign-off netlist (A1
+extracted, the other blocks schematic).
+
+| parameter | tt default | from |
+|---|---|---|
+| vref | 0.9 V | vdd/2 |
+| offset | 0.31 mV | A2's offset as a follower, less the leakage into s times R_eq |
+| out_min, out_max | 0.084 V, 1.751 V | A1 open loop with its inputs 100 mV apart, each way |
+| c_el | 78.5 pF | the electrode |
+| c_f | 0.6994 pF | the kit's cap_mim_m3_1 of 18.55 x 18.55 um, the design's C_f unit |
+| c_fp | 2.22 fF | capacitance from x to out of the settle network and R_f, at 1 kHz |
+| c_in | 1.291 pF | A1's inn with out held, and x's capacitance to ground in the settle network and R_f |
+| c_i | 14.98 pF | nine kit cap_mim_m3_1 units of 28.7 x 28.7 um |
+| c_c | 2.22 fF | capacitance from out to s of R_eq and S1, at 1 kHz |
+| a_ol | 6112 | A1's open-loop gain at 1 Hz into 2 pF and C_f, out at vref |
+| gbw | 1.585 MHz | A1's open-loop gain at 10 kHz times 10 kHz, same load |
+| r_eq, r_f | 5.235 TΩ | the pseudo-resistors' small-signal resistance at 1 uHz, at rest |
+| r_fs | 520.7 kΩ | S1 with R_fs, SETTLE state, at 1 Hz |
+| r_m | 14.12 MΩ | S3 with its replica, SOFT state, at 1 Hz |
+| frozen_rms | 0.81 mV | the wakeup bench's frozen-noise estimate, rms at out |
+| seed | 1 | the frozen-noise generator |
+| step | 0.25 us | internal time step |
+
+C_f is taken from the design's geometry and not from the channel's netlist, so that a wiring slip
+in the channel (the planted fault fault_wiring_slip leaves a second C_f unit in parallel) moves the
+transistors' gain and not the model's.
+
+## Agreement with the transistors
+
+The bench `model` (benches/model.py) runs the block decks, writes the parameters as defparam lines
+(juramp_params.svh in its run folder), runs model/juramp_tone_tb.sv in Icarus (a 100 uV, 1 kHz
+tone after one wake-up, out fitted by least squares from 20 to 40 ms of recording), and runs the
+transistor channel's own gain at 1 kHz in the recording state. gain_err_db is the magnitude of the
+difference, limited to 0.5 dB by the row model_gain. Figures from `signoff sim
+signoff/juramp.toml model --corner CORNER`, A1 extracted, the other blocks schematic:
+
+| figure | tt | ss_cold | ff_hot | unit |
+|---|---|---|---|---|
+| model gain at 1 kHz | 40.648 | 39.695 | 41.624 | dB |
+| transistor gain at 1 kHz | 40.61 | 39.66 | 41.605 | dB |
+| gain_err_db | 0.038 | 0.035 | 0.019 | dB |
+| model f_high | 14078 | 15670 | 12143 | Hz |
+| model f_low | 0.268 | 0.0059 | 34.9 | Hz |
+
+With the planted fault fault_wiring_slip applied to a copy of the project, the same command at tt
+read a transistor gain of 34.785 dB and gain_err_db = 5.864 dB.
+
+The transistors' corners from the ac bench are f_high 14130, 15660 and 12210 Hz and f_low 0.259,
+0.0057 and 33.4 Hz, so the model's f_low lies 3.6 to 4.5 % above them and its f_high within 0.6 %.
+Neither corner is gated.
+
+The model leaves out the amplifiers' noise (except the frozen draw), slewing, distortion below the
+swing limits, the switches' charge kicks and the wake-up's residual, the electrode's 5 kΩ, and
+leakage other than the rest offset.
+
+## Long records
+
+Both are make targets. With no arguments they use the model's tt defaults. `MODEL_PARAMS=` a
+model bench run folder and `FROZEN_RMS=` the wakeup bench's estimate in volts take another
+corner's parameters.
+
+`make model-record` wakes the channel once and records 10 s of a spike train over a local field
+potential: spikes of -100 uV and +50 uV (0.8 ms, the transistor record bench's shape) at random
+intervals of 5 to 95 ms, over 0.5 mV at 2 Hz plus 1 mV at 10 Hz. A second copy of the channel
+records the field potential alone, and each spike's gain is the peak-to-peak of the difference
+over 2 ms, against the spike's 150 uV. It passes when every spike gain is at least 38 dB, the
+spike gains lie within 0.1 dB of each other, and no sample reaches the swing limits. The step is
+1 us.
+
+`make model-wake` drives the model from the sequencer (rtl/juramp_seq.sv, 1 MHz, fs_count = 80)
+through 50 power-down and wake-up cycles with power-down lengths of 0.5 to 2 ms, 2 ms of
+recording, and a new electrode dc level within ±50 mV drawn during each power-down. It passes when
+out stays within 5 mV of vref + offset for 100 us from every rise of ready.
+
+| record | corner | result |
+|---|---|---|
+| model-record | tt | pass: 209 spikes, spike gain 40.22 dB (min and max), out 0.734–1.072 V, no clipped sample |
+| model-record | ss_cold (FROZEN_RMS=0.63e-3) | pass: 209 spikes, spike gain 39.31 dB, out 0.701–1.005 V, no clipped sample |
+| model-record | ff_hot (FROZEN_RMS=1.10e-3) | pass: 209 spikes, spike gain 41.21 dB, out 0.908–0.999 V (the 35 Hz corner takes most of the field potential), no clipped sample |
+| model-wake | tt | pass: 50 wakes, ready 151 us after pd, worst error 1.92 mV |
+| model-wake | ss_cold (FROZEN_RMS=0.63e-3) | pass: 50 wakes, ready 151 us after pd, worst error 1.49 mV |
+| model-wake | ff_hot (FROZEN_RMS=1.10e-3) | pass: 50 wakes, ready 151 us after pd, worst error 2.61 mV |
+
+The transistor record bench reads spike gains of 40.24, 39.26 and 41.19 dB at tt, ss_cold and
+ff_hot (the function rows). In the model the
+wake error is the frozen draw alone, because the switches' kicks are not modelled.
