@@ -70,7 +70,7 @@ module juramp_channel #(
   localparam real k_fs     = $exp(-step / tau_fs);
   localparam real k_hold   = $exp(-step / tau_hold);
 
-  typedef enum {PARKED, SETTLE, FOLLOW, SOFT, RECORD} mode_t;
+  typedef enum {PARKED, SETTLE, RELEASE, SOFT, RECORD} mode_t;
 
   mode_t mode, last_mode;
   real   tissue_lp;   // tissue through the upper pole
@@ -83,7 +83,7 @@ module juramp_channel #(
   always_comb begin
     if (!en || park)     mode = PARKED;
     else if (fs_r)       mode = SETTLE;
-    else if (fs_c)       mode = FOLLOW;
+    else if (fs_c)       mode = RELEASE;
     else if (fs_m)       mode = SOFT;
     else                 mode = RECORD;
   end
@@ -109,7 +109,7 @@ module juramp_channel #(
     case (mode)
       PARKED:  restore = -offset;
       SETTLE:  restore = restore * k_fs;
-      FOLLOW:  restore = restore * k_hold;
+      RELEASE: restore = restore * k_hold;
       SOFT:    restore = -signal + (restore + signal) * k_soft;
       RECORD: begin
         // the noise frozen when S3 opens, drawn once a wake

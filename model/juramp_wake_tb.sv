@@ -55,7 +55,8 @@ module juramp_wake_tb;
       // power-down of random length; the electrode's dc moves meanwhile
       #(1.0e9 * (t_off + (t_off_max - t_off) * $dist_uniform(draw, 0, 1000) / 1000.0));
       tissue = electrode * $dist_uniform(draw, -1000, 1000) / 1000.0;
-      #20us;
+      // pd falls between clock edges
+      #20.25us;
       pd = 0;
       t_pd = $realtime;
       @(posedge ready);
@@ -67,7 +68,8 @@ module juramp_wake_tb;
       error = 0.0;
       while ($realtime - t_ready < t_check * 1.0e9) begin
         #250;
-        if ($abs(out - v_dc) > error) error = $abs(out - v_dc);
+        if (out - v_dc > error) error = out - v_dc;
+        if (v_dc - out > error) error = v_dc - out;
       end
       if (error > worst) worst = error;
       if (error > band) fails = fails + 1;

@@ -571,3 +571,8 @@ above the ac bench.
 **A tone fit's leak.** The fit of a tone beside an offset and a linear drift reads a tone at twice
 the frequency as 1.2 % of its amplitude over 5 ms, because the drift term correlates with it
 (tests/test_model.py). The gain run has no second harmonic to speak of, so the test bound is 2 %.
+
+**pd on a clock edge.** The first wake train read ready 151 us after pd in Icarus and 150.5 us in
+Verilator (`make model-wake`, tt): the power-down lengths were whole multiples of 1.5 us, so pd fell
+exactly on a rising clock edge and each simulator ordered the two differently. Fix: pd falls a
+quarter period off the edge. Both then read 150.8 us and the same 1.92 mV worst error.

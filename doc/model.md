@@ -54,7 +54,7 @@ stored when S2 opened. The restoring part is what the servo and the feedback res
 |---|---|---|---|---|
 | PARKED | en = 0 or park = 1 | vref | follows the tissue | -offset |
 | SETTLE | fs_r = 1 | vref + offset + restoring | follows the tissue | decays with R_fs C_I |
-| FOLLOW | fs_c = 1 (RELEASE) | vref + offset + restoring | follows the tissue | decays with R_eq C_I |
+| RELEASE | fs_c = 1 | vref + offset + restoring | follows the tissue | decays with R_eq C_I |
 | SOFT | fs_m = 1 | vref + offset + restoring + signal | holds its level | high-pass at w_soft |
 | RECORD | all low | vref + offset + restoring + signal | holds its level | high-pass at w_low |
 
@@ -142,10 +142,13 @@ out stays within 5 mV of vref + offset for 100 us from every rise of ready.
 | model-record | tt | pass: 209 spikes, spike gain 40.22 dB (min and max), out 0.734–1.072 V, no clipped sample |
 | model-record | ss_cold (FROZEN_RMS=0.63e-3) | pass: 209 spikes, spike gain 39.31 dB, out 0.701–1.005 V, no clipped sample |
 | model-record | ff_hot (FROZEN_RMS=1.10e-3) | pass: 209 spikes, spike gain 41.21 dB, out 0.908–0.999 V (the 35 Hz corner takes most of the field potential), no clipped sample |
-| model-wake | tt | pass: 50 wakes, ready 151 us after pd, worst error 1.92 mV |
-| model-wake | ss_cold (FROZEN_RMS=0.63e-3) | pass: 50 wakes, ready 151 us after pd, worst error 1.49 mV |
-| model-wake | ff_hot (FROZEN_RMS=1.10e-3) | pass: 50 wakes, ready 151 us after pd, worst error 2.61 mV |
+| model-wake | tt | pass: 50 wakes, ready at most 150.8 us after pd, worst error 1.92 mV |
+| model-wake | ss_cold (FROZEN_RMS=0.63e-3) | pass: 50 wakes, ready at most 150.8 us after pd, worst error 1.49 mV |
+| model-wake | ff_hot (FROZEN_RMS=1.10e-3) | pass: 50 wakes, ready at most 150.8 us after pd, worst error 2.61 mV |
+
+Both benches also build with Verilator 5 (`verilator --binary --timing`), which gives the same
+figures for model-wake at tt and for a 1 s model-record at tt, about ten times faster.
 
 The transistor record bench reads spike gains of 40.24, 39.26 and 41.19 dB at tt, ss_cold and
-ff_hot (the function rows). In the model the
-wake error is the frozen draw alone, because the switches' kicks are not modelled.
+ff_hot (the function rows). In the model the wake error is the frozen draw alone, because the
+switches' kicks are not modelled.
