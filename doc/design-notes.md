@@ -573,6 +573,6 @@ the frequency as 1.2 % of its amplitude over 5 ms, because the drift term correl
 (tests/test_model.py). The gain run has no second harmonic to speak of, so the test bound is 2 %.
 
 **pd on a clock edge.** The first wake train read ready 151 us after pd in Icarus and 150.5 us in
-Verilator (`make model-wake`, tt): the power-down lengths were whole multiples of 1.5 us, so pd fell
+Verilator (`make model-wake`, tt): every wait in the train was a whole number of half microseconds, so pd fell
 exactly on a rising clock edge and each simulator ordered the two differently. Fix: pd falls a
 quarter period off the edge. Both then read 150.8 us and the same 1.92 mV worst error.
