@@ -5,9 +5,9 @@ SIGNOFF_DIR. Three steps, sharing nothing with other benches:
 
   blocks  one ngspice run of the leaf blocks side by side, each alone, on one bias cell, with the
           simulator's ground on the reference: A1's open-loop gain and gain-bandwidth into the
-          2 pF load and C_f; A1's input capacitance and its coupling to out; the capacitance of
-          the settle network and R_f at x, and of R_eq and S1 from out to s; R_eq, R_fs and R_m as
-          small-signal resistances (with R_f) in the RECORD, SETTLE and SOFT states; A2's offset as a
+          2 pF load and C_f; A1's input capacitance with out held; the capacitance of the settle
+          network and R_f at x, and of R_eq and S1 from out to s; R_eq and R_f, R_fs and R_m as
+          small-signal resistances in the RECORD, SETTLE and SOFT states; A2's offset as a
           follower and the leakage into s; A1's output swing; the kit's MIM values for the
           design's C_f unit (18.55 x 18.55 um) and C_I (nine 28.7 x 28.7 um units)
   model   writes those as the model's parameters and runs model/juramp_tone_tb.sv in Icarus: a
@@ -290,7 +290,7 @@ def blocks(folder, vdd):
 
 def parameters(figure, vdd):
     """The model's parameters from the block figures. C_f is the design's MIM unit alone; what
-    couples x to out besides it (A1, the switches, R_f) and what loads x are kept apart."""
+    couples x to out besides it (the switches, R_f) and what loads x are kept apart."""
     vref = vdd / 2
     drop = -figure["leak_s"] * figure["r_eq"]
     return {
@@ -327,8 +327,8 @@ def run_model(folder, params):
         (folder / "model_icarus.log").write_text(log)
         if done.returncode != 0 or re.search(r"(?i)\berror\b|fatal", done.stdout + done.stderr):
             raise BenchError(f"{step[0]}: exit {done.returncode}; see {folder}/model_icarus.log")
-    corners = {name: value(log, name, "model_tone") for name in ("gain_db", "f_servo_hz", "f_feedback_hz", "f_low_hz",
-                                                        "f_high_hz")}
+    names = ("gain_db", "f_servo_hz", "f_feedback_hz", "f_low_hz", "f_high_hz")
+    corners = {name: value(log, name, "model_tone") for name in names}
     return tone_gain(folder / "model_tone.dat", TONE_HZ), corners
 
 
