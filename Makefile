@@ -17,6 +17,10 @@
 #   make lint synth  the sequencer through Verilator's lint and Yosys' synthesis
 #   make flow      the sequencer through the kit's stock OpenROAD flow (build/flow), then its
 #                  routing and DRC violations and its slack at the slow and fast corners
+#   make model-record  10 s of spikes over a local field potential through the channel's model
+#   make model-wake    50 power-down and wake-up cycles of the model, driven by the sequencer;
+#                  each wake must land within 5 mV (MODEL_PARAMS=folder of a model bench run
+#                  and FROZEN_RMS=volts take a corner's parameters for either, tt by default)
 #   make clean
 
 PYTHON ?= python3
@@ -25,7 +29,8 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup cosim layout lint synth flow typical pytest test corners crossings docs plots clean
+.PHONY: all setup cosim layout lint synth flow typical pytest test corners crossings docs plots \
+  model-record model-wake clean
 all: cosim layout
 
 # the Python packages that the measurement scripts and tests import
@@ -72,6 +77,26 @@ crossings: setup cosim layout
 	-signoff sim benches/crossings/juramp_ota_crossings.toml ota --corner $(CROSSINGS) \
 	  -j 4 --samples 0 --out build/crossings_ota
 	$(PYTHON) doc/crossings.py
+
+# the model's parameters: its tt defaults, or juramp_params.svh in MODEL_PARAMS and the wakeup
+# bench's frozen-noise estimate in FROZEN_RMS (volts)
+MODEL_PARAMS ?=
+FROZEN_RMS ?=
+MODEL_FLAGS := -g2012 $(if $(MODEL_PARAMS),-DJURAMP_PARAMS -I$(MODEL_PARAMS)) \
+  $(if $(FROZEN_RMS),-DFROZEN_RMS=$(FROZEN_RMS))
+
+model-record:
+	mkdir -p build/model
+	iverilog $(MODEL_FLAGS) -o build/model/record.vvp model/juramp_record_tb.sv model/juramp_channel.sv
+	vvp -n build/model/record.vvp | tee build/model/record.log
+	grep -q '^model_record = pass' build/model/record.log
+
+model-wake:
+	mkdir -p build/model
+	iverilog $(MODEL_FLAGS) -o build/model/wake.vvp model/juramp_wake_tb.sv model/juramp_channel.sv \
+	  rtl/juramp_seq.sv
+	vvp -n build/model/wake.vvp | tee build/model/wake.log
+	grep -q '^model_wake = pass' build/model/wake.log
 
 docs:
 	$(PYTHON) doc/results.py

@@ -19,6 +19,7 @@ module juramp_tone_tb;
   juramp_channel dut (.*);
 
 `ifdef JURAMP_PARAMS
+  `define JURAMP dut
   `include "juramp_params.svh"
 `endif
 
@@ -28,7 +29,9 @@ module juramp_tone_tb;
     if (file == 0) $fatal(1, "cannot write %s", path);
     $fdisplay(file, "time tissue out");
     $display("gain_db = %.6g", 20.0 * $log10(dut.gain));
-    $display("f_low_hz = %.6g", dut.w_servo / (2.0 * pi));
+    $display("f_servo_hz = %.6g", dut.w_servo / (2.0 * pi));
+    $display("f_feedback_hz = %.6g", dut.w_f / (2.0 * pi));
+    $display("f_low_hz = %.6g", dut.w_low / (2.0 * pi));
     $display("f_high_hz = %.6g", dut.w_high / (2.0 * pi));
 
     // wake-up as the sequencer steps it at 1 MHz with fs_count = 80
