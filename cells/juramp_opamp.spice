@@ -1,13 +1,16 @@
 .subckt juramp_opamp vdd vss inp inn out vbp enb
 
 * tail
-* six units of the bias line, 3.0 uA
+* nine units of the bias line, 4.5 uA
 xt1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xt2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xt3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xt4 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xt5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xt6 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xt7 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xt8 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xt9 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair
 * lvt, deep weak inversion; 1800 um^2 each for 1/f and matching; wells on the tail
@@ -15,16 +18,13 @@ xm1 d1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=600 l=3 nf=20 ad=87 as=95.7 p
 xm2 x1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=600 l=3 nf=20 ad=87 as=95.7 pd=605.8 ps=666.38
 
 * offset balance
-* eight units lift m1's drain to x1's level, which the mirror's degeneration and body effect
+* five units lift m1's drain to about x1's level, which the mirror's degeneration and body effect
 * raise above x2; one poly strip kind with rs, so it tracks
 xrb1 d1  rb1 vss sky130_fd_pr__res_high_po w=0.5 l=48
 xrb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.5 l=48
 xrb3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.5 l=48
 xrb4 rb3 rb4 vss sky130_fd_pr__res_high_po w=0.5 l=48
-xrb5 rb4 rb5 vss sky130_fd_pr__res_high_po w=0.5 l=48
-xrb6 rb5 rb6 vss sky130_fd_pr__res_high_po w=0.5 l=48
-xrb7 rb6 rb7 vss sky130_fd_pr__res_high_po w=0.5 l=48
-xrb8 rb7 x2  vss sky130_fd_pr__res_high_po w=0.5 l=48
+xrb5 rb4 x2  vss sky130_fd_pr__res_high_po w=0.5 l=48
 
 * mirror load
 * weak inversion, degenerated below; a plain long-l mirror costs too much 1/f in this kit
@@ -36,19 +36,15 @@ xm4b x2 x1 s4 vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 
 xm4c x2 x1 s4 vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * mirror degeneration
-* six units a side
-xrs3a s3  rs3a vss sky130_fd_pr__res_high_po w=0.5 l=48
+* four units a side
+xrs3a s3   rs3a vss sky130_fd_pr__res_high_po w=0.5 l=48
 xrs3b rs3a rs3b vss sky130_fd_pr__res_high_po w=0.5 l=48
 xrs3c rs3b rs3c vss sky130_fd_pr__res_high_po w=0.5 l=48
-xrs3d rs3c rs3d vss sky130_fd_pr__res_high_po w=0.5 l=48
-xrs3e rs3d rs3e vss sky130_fd_pr__res_high_po w=0.5 l=48
-xrs3f rs3e vss  vss sky130_fd_pr__res_high_po w=0.5 l=48
-xrs4a s4  rs4a vss sky130_fd_pr__res_high_po w=0.5 l=48
+xrs3d rs3c vss  vss sky130_fd_pr__res_high_po w=0.5 l=48
+xrs4a s4   rs4a vss sky130_fd_pr__res_high_po w=0.5 l=48
 xrs4b rs4a rs4b vss sky130_fd_pr__res_high_po w=0.5 l=48
 xrs4c rs4b rs4c vss sky130_fd_pr__res_high_po w=0.5 l=48
-xrs4d rs4c rs4d vss sky130_fd_pr__res_high_po w=0.5 l=48
-xrs4e rs4d rs4e vss sky130_fd_pr__res_high_po w=0.5 l=48
-xrs4f rs4e vss  vss sky130_fd_pr__res_high_po w=0.5 l=48
+xrs4d rs4c vss  vss sky130_fd_pr__res_high_po w=0.5 l=48
 
 * second stage
 * one mirror unit, so at the mirror's current density; one bias unit as its load
@@ -56,7 +52,7 @@ xm6 out x2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58
 xm7 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * miller compensation
-* nulling resistor of four units; cc of six 40 x 40 um units, set by pm_opamp at ff_hot with the
+* nulling resistor of four units; cc of nine 40 x 40 um units, set by pm_opamp at ff_hot with the
 * main amplifier's pair as the load. The bottom plate goes on out, the driven side.
 xrz1 x2  rz1 vss sky130_fd_pr__res_high_po w=0.5 l=48
 xrz2 rz1 rz2 vss sky130_fd_pr__res_high_po w=0.5 l=48
@@ -68,6 +64,9 @@ xcc3 nz out sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xcc4 nz out sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xcc5 nz out sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xcc6 nz out sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcc7 nz out sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcc8 nz out sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcc9 nz out sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * power-down clamp
 * enb high holds the second-stage gate at vss, so m6 can't discharge the held output through

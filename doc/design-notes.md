@@ -100,7 +100,9 @@ stab; 16 pF gave 53.4 at ff_hot, a fifth Rz unit 56.4 at ss_cold).
 - **Bias lines.** vcp is gone (the new A1 biases its cascode from a replica); the bias cell draws
   0.75 uA, not 1 uA.
 - **A2's ports** carry enb (power-down clamp of its second-stage gate; second review, case 2), and
-  its current split is 3.0 uA tail + 0.5 uA second stage (the pair's thermal noise needed 3 uA).
+  its current split is 4.5 uA tail + 0.5 uA second stage, 5 uA against the plan's 3.5 uA, so that
+  its share of the noise power stays under 40 % (issue 7 below). The channel's 14.2 uA stays
+  inside the plan's 14.5 uA.
 - **juramp_settle has no en port**: park, fs_r and fs_c hold every node in OFF. P1 and P2 are plain
   transmission gates: they touch only driven nodes, where a T-switch adds nothing.
 - **fs_count = 100** in the benches (plan: 60), for the servo's slow mode at ss_cold; the design
@@ -531,3 +533,44 @@ corner and keeps its size.
 when the layout joined: the channel benches simulate the C-only extraction, which carries the tail
 well's 0.37 pF to the substrate and the trunks' coupling (inn to out under 6 fF once a supply
 trunk runs between them, from 14 fF with the trunks in port order; signoff extract, tt).
+
+## A2's noise share (issue 7)
+
+The noise bench now books ngspice's per-device noise summary to the blocks
+(benches/measure/noise_share.py), and the row noise_a2_share holds A2's share of the output noise
+power under 40 % at every corner (first-cut review F6).
+
+**A2 had 42 % of the noise power.** With the per-device summary of the noise bench, A2 carried
+41.9 / 42.5 % of the power at tt / ff_hot, A1 50.3 / 49.5 %, the bias cell 4.6 / 5.4 % and the
+electrode's 5 kohm 3.2 / 2.6 %. Of A2's part, 29 % of the whole came from its input pair's
+thermal noise (the pair's 1/f was 3 %), the rest from its mirror degeneration and second stage
+(schematic, scratch copy of the noise deck with the summary argument).
+
+Attempts, each `signoff sim signoff/juramp.toml noise` at tt or ff_hot on the schematic:
+
+1. Half the pair's area (300/3, nf 10), to lower the noise gain 1 + C_S/C_I through the pair's
+   gate capacitance at S: noise 4.95 uVrms at tt but A2's share rose to 43.6 %. The pair left deep
+   weak inversion, and its thermal noise grew more than the noise gain fell. Dropped.
+2. Nine tail units (4.5 uA) with the mirror as it was: 37.1 % at tt, 40.6 % at ff_hot, and with ten
+   units the noise at ff_hot read 9.8 uVrms. The mirror's six degeneration units at the higher
+   current lifted x1 to 1.09 V, and the pair's drain-source voltage fell to 66 mV (scratch .op), so
+   the pair left saturation.
+3. Kept: nine tail units, four degeneration units a side (the same drop at the new current), five
+   offset-balance units (m1's drain 16 mV below x1 at tt, against 28 mV above with eight units at
+   3 uA), and nine Cc units so that gm1/Cc stays where it was. Six Cc units gave pm_opamp 45.9 deg
+   at ff_hot and eight gave 56.0. Six nulling-resistor units gave 52.9 deg at ff_hot but 29.3 at tt
+   and 15.6 at ss_cold, so the nulling resistor stays at four units.
+
+Figures with the kept A2 (`signoff sim signoff/juramp.toml ac noise stab power psrr thd dcwalk
+wakeup record offset --corner tt,ss_cold,ff_hot --samples 0`, A1 extracted, rest schematic):
+noise 4.75 / 4.28 / 5.57 uVrms (was 5.01 / 4.50 / 5.87), A2's share 34.7 / 34.2 / 35.1 %,
+pm_opamp 88.3 / 66.7 / 59.9 deg, idd 14.2 uA, wakeup_noise 2.55 / 2.20 / 3.15 mV, offset -0.13 /
+0.14 / 0.38 mV without mismatch, psrr 77.0 / 69.2 / 66.2 dB. Every other figure of those benches
+moved by less than its last digit. The pair's drain-source voltage is 0.27 V or more at every corner
+(scratch .op). At the four crossings (stab, noise and power) pm_opamp is 62.9 deg or more, A2's
+share 34.2 to 34.5 % and the noise 5.68 uVrms at most (ff_hot_lowv).
+
+The stretch row (4 uVrms) is still not met: even without A2 the noise at ff_hot would be about
+4.4 uVrms. A1, now 55 % of the power, would have to give up a third of its noise, which means
+redrawing it.
+
