@@ -565,8 +565,9 @@ Figures with the kept A2 (`signoff sim signoff/juramp.toml ac noise stab power p
 wakeup record offset --corner tt,ss_cold,ff_hot --samples 0`, A1 extracted, rest schematic):
 noise 4.75 / 4.28 / 5.57 uVrms (was 5.01 / 4.50 / 5.87), A2's share 34.7 / 34.2 / 35.1 %,
 pm_opamp 88.3 / 66.7 / 59.9 deg, idd 14.2 uA, wakeup_noise 2.55 / 2.20 / 3.15 mV, offset -0.13 /
-0.14 / 0.38 mV without mismatch, psrr 77.0 / 69.2 / 66.2 dB. Every other figure of those benches
-moved by less than its last digit. The pair's drain-source voltage is 0.27 V or more at every corner
+0.14 / 0.38 mV without mismatch, psrr 77.0 / 69.2 / 66.2 dB (was 78.6 / 71.0 / 66.7), pm_follow 73.5 / 69.6 / 69.4
+deg (was 72.8 / 67.7 / 69.2). Gain, f_low, f_high, thd, dc_walk, pm_main, pm_servo, pm_soft and
+pm_settle moved by less than 0.2 of their units. The pair's drain-source voltage is 0.27 V or more at every corner
 (scratch .op). At the four crossings (stab, noise and power) pm_opamp is 62.9 deg or more, A2's
 share 34.2 to 34.5 % and the noise 5.68 uVrms at most (ff_hot_lowv).
 
