@@ -109,6 +109,13 @@ def thd_sweep():
             amplitude.append(a[0])
             distortion.append(pct)
         ax.semilogy(amplitude, distortion, "o-", label=corner)
+        above = [k for k, pct in enumerate(distortion) if pct >= 1]
+        if above and above[0] > 0:
+            k = above[0]
+            at = np.interp(0, np.log([distortion[k - 1], distortion[k]]), [amplitude[k - 1], amplitude[k]])
+            print(f"thd 1 % at {at:.3f} V output amplitude, {corner}")
+        else:
+            print(f"thd 1 % not crossed inside the sweep, {corner}")
     ax.axhline(1, color="0.5", lw=0.6, ls="--")
     ax.set(xlabel="output amplitude at 1 kHz (V)", ylabel="THD (%)", title="harmonic distortion (thd_sweep bench)")
     ax.grid(True, which="both", lw=0.3)
