@@ -179,8 +179,10 @@ iqx 0 el dc 0 ac 0
 .control
 * these operating points need more than the default 100 Newton steps: with 100 the SOFT state's
 * at tt and the RELEASE state's at ss_cold fell back to transient ones 0.13-0.48 V off V_DC; with
-* the ground on vss an x that nothing drives in SOFT did so at ss_cold
-option itl1=3000 reltol=1e-4 abstol=1e-18 vntol=1e-9
+* the ground on vss an x that nothing drives in SOFT did so at ss_cold. ngspice's default reltol:
+* at 1e-4 one tt mismatch sample's SOFT state fell back to the transient op 1.9 mV off V_DC, and at
+* 1e-3 it lands within 0.1 uV of V_DC with the tt figures unchanged to five digits
+option itl1=3000 abstol=1e-18 vntol=1e-9
 alter @vfsm[dc] = {vdd:.6g}
 op
 let out_soft = v(out) - v(sub)

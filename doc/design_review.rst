@@ -4,8 +4,9 @@ juramp — design review
 Every finding of the reviews of the plan and of the first cut, with its failing case, its
 severity, what was done, and the run that covers it. The reviews are those of "juramp — design
 review of the plan": R1–R11 on the plan, the second review's two cases on the plan, F1–F9 on the
-first cut, R12–R17 on the revised plan; N1–N5 were found while building the second cut. Unless a
-row says otherwise, figures are tt / ss_cold / ff_hot from ``signoff run signoff/juramp.toml``
+first cut, R12–R17 on the revised plan; N1–N6 were found while building the second cut and the
+logic, and the last rows cover the model and the logic. Unless a row says otherwise, figures are
+tt / ss_cold / ff_hot from ``signoff run signoff/juramp.toml``
 with the main amplifier extracted from its layout and every other block on the schematic
 (ngspice 45, the kit's models). Severity: high breaks a binding row or the channel's function in
 silicon, medium breaks a design target or a robustness figure, low costs margin or clarity.
@@ -34,7 +35,7 @@ silicon, medium breaks a design target or a robustness figure, low costs margin 
      - every junction on S and X at zero bias when off (T-switches, middle nodes to vref, S3's well
        on vref); pseudo-resistor wells on its middle node with a large out-side junction
      - own row leak_drop (out - S within 2 mV, offset bench)
-     - 0.18 / 0.42 / 0.76 mV: met
+     - 0.17 / 0.42 / 0.75 mV: met
    * - R3
      - ibias has no path in power-down
      - high
@@ -46,7 +47,7 @@ silicon, medium breaks a design target or a robustness figure, low costs margin 
      - medium
      - RELEASE state between S1 and S2 (4 cycles, once SOFT follows)
      - wakeup bench at every corner
-     - residual +0.22 / -0.33 / -0.003 mV from V_DC; the wakeup row and wakeup_noise hold it
+     - residual +0.23 / -0.39 / +0.01 mV from V_DC; the wakeup row and wakeup_noise hold it
    * - R5
      - fast-settle too short at ss_cold
      - high
@@ -74,8 +75,8 @@ silicon, medium breaks a design target or a robustness figure, low costs margin 
      - the follower loop closes through X behind S2 and the electrode, so it crosses near
        0.1 MHz, below the mirror poles
      - locked row pm_follow (stab); juramp_ota's ota_pm on the extracted A1 alone
-     - pm_follow 72.8 / 67.7 / 69.2 deg, 59.3 deg at the ss res/cap-low crossing (design 60,
-       0.7 deg short there, N4); ota_pm 89.6-94.5 deg at the corners and crossings
+     - pm_follow 73.5 / 69.6 / 69.4 deg, 60.6 deg at the ss res/cap-low crossing (design 60, N4);
+       ota_pm 89.6-94.5 deg at the corners and crossings
    * - R9
      - noise sampled when S2 opens
      - high
@@ -86,15 +87,17 @@ silicon, medium breaks a design target or a robustness figure, low costs margin 
      - pd through the synchroniser alone: no power-down with the clock stopped
      - high
      - pd enters OFF asynchronously
-     - tests/cases/seq_cosim_clkstop.sp in d_cosim (tests/test_seq_cosim.py)
-     - every output in OFF within the bridge delay: met; the locked seq bench and Icarus reset
-       test are not built yet (signoff/pending)
+     - tests/cases/seq_cosim_clkstop.sp in d_cosim (tests/test_seq_cosim.py); the seq bench
+       (tb/juramp_seq_tb.sv) asserts pd and rst_n in every state with the clock running and
+       stopped; the reset test (tb/juramp_seq_reset_tb.sv) with no clock edge
+     - every output in OFF within the bridge delay (d_cosim) and within 1 ns (Icarus); seq_bench
+       0 failures of 740 checks, seq_reset 0 unknowns: met
    * - R11
      - input pairs and pseudo-resistor on the wrong threshold flavour
      - high
      - lvt input pairs, standard-Vt pseudo-resistor
      - ac and noise at ss_cold, f_low at ff_hot
-     - gain 39.7 dB and noise 4.50 uVrms at ss_cold; f_low 33 Hz at ff_hot: met
+     - gain 39.7 dB and noise 4.28 uVrms at ss_cold; f_low 33 Hz at ff_hot: met
    * - second review, case 1
      - noise frozen when S2 opens: residual plus 3 sigma 6.4 / 5.0 / 9.6 mV against 5 mV
      - high
@@ -122,7 +125,7 @@ silicon, medium breaks a design target or a robustness figure, low costs margin 
      - high
      - A1's pair wells on its tail
      - own row psrr (input-referred, 1 kHz)
-     - 78.6 / 71.0 / 66.7 dB against 60: met; 67.5 dB at ff 1.7 V 70 C
+     - 77.0 / 69.2 / 66.2 dB against 60: met; 65.7 dB at ff 1.7 V 70 C (crossings)
    * - F3
      - A1 was not the specified current-mirror OTA and had no swing
      - high
@@ -136,7 +139,9 @@ silicon, medium breaks a design target or a robustness figure, low costs margin 
        tau_m 9.8 / 11.2 / 8.8 us), then S3 opens; the wakeup bench's transient starts from the
        recording state (N5)
      - own rows wakeup_noise (every corner) and wakeup_noise_mismatch; fault_settle_slip
-     - 2.66 / 2.23 / 3.31 mV against 5: met; 2.07-3.43 mV over 10 samples at each corner
+     - 2.55 / 2.20 / 3.15 mV against 5: met; 2.45-2.59 mV over 10 samples at tt and 3.09-3.27 at
+       ff_hot, 2.05-2.30 over the 7 of 10 ss_cold samples whose gmin rerun converged (N6;
+       ``signoff sim ... wakeup --samples 10``)
    * - F5
      - the pseudo-resistors rectify
      - high
@@ -148,9 +153,12 @@ silicon, medium breaks a design target or a robustness figure, low costs margin 
    * - F6
      - A2 is the largest noise source
      - medium
-     - not fixed here; the next issue takes A2's share toward the stretch row
-     - noise bench, per-device summary (design notes)
-     - noise 5.01 / 4.50 / 5.87 uVrms against 6: met, 2 % margin at ff_hot; stretch 4 not met
+     - A2's tail at 4.5 uA with its mirror degeneration, offset balance and Cc scaled to it (design
+       notes, A2's noise share)
+     - own row noise_a2_share (noise bench, per-device summary booked to the blocks by
+       benches/measure/noise_share.py, tests/test_measure_noise_share.py)
+     - A2's share 34.7 / 34.2 / 35.1 % against 40: met; noise 4.75 / 4.28 / 5.57 uVrms against 6;
+       stretch 4 not met (A1 is 55 % of the power)
    * - F7
      - numbers in cell comments were wrong
      - low
@@ -182,7 +190,7 @@ silicon, medium breaks a design target or a robustness figure, low costs margin 
        degeneration of three units under each NMOS diode and five under each copy, three above
        each PMOS, for 1.7 V
      - pm_follow, aol, thd; aol at ff and 1.7 V, 70 C (crossings)
-     - pm_follow 67.7 deg at ss_cold (row 45, design 60); aol at least 70.4 dB over the swing,
+     - pm_follow 69.4 deg at worst (row 45, design 60); aol at least 70.4 dB over the swing,
        66.7 at ff 1.7 V 70 C
    * - R14
      - wells on the middle node bring back R2
@@ -195,13 +203,13 @@ silicon, medium breaks a design target or a robustness figure, low costs margin 
      - medium
      - BIAS 8, RELEASE 4, SOFT 56 cycles, fs_count 80: 150.5 us
      - own rows wakeup_budget (180 us) and pm_soft
-     - 150.5 us at every corner; pm_soft 63.4 / 66.6 / 59.9 deg
+     - 150.5 us at every corner; pm_soft 63.5 / 66.8 / 60.0 deg
    * - R16
      - the noise budget contradicted its rows
      - medium
      - budget re-derived; A1 measured at 3.1-3.9 uVrms
      - noise at every corner and crossing
-     - 5.87 uVrms at ff_hot and 5.89 at ff 1.7 V 70 C, over the 5.0 target, inside the row
+     - 5.57 uVrms at ff_hot and 5.68 at ff 1.7 V 70 C, over the 5.0 target, inside the row
    * - R17
      - the S-side device's well on vref kills the servo's DC control
      - high
@@ -230,8 +238,10 @@ silicon, medium breaks a design target or a robustness figure, low costs margin 
        inputs are more than 20 mV apart, and runs at ngspice's default reltol on the
        reference-grounded rig
      - own row offset_corners (30 samples at ss_cold and ff_hot); the locked offset row
-     - every one of 90 samples converges; mean -/+ 3 sigma -0.82..1.45 / -0.53..1.73 /
-       -0.27..2.02 mV against 15: met
+     - every one of 90 samples' first .op converges; mean -/+ 3 sigma -1.26..0.99 / -0.98..1.27 /
+       -0.76..1.52 mV against 15: met. The gmin rerun of two ss_cold samples (1, 4) took the
+       transient op (signoff's note); those reruns are not gated, and the offsets come from the
+       first .op
    * - N4
      - the settle follower had 35.9 deg at ss, 1.7 V, 0 C with res and cap low: above 100 kHz
        out reaches A1's input through R_fs and C_I
@@ -239,11 +249,63 @@ silicon, medium breaks a design target or a robustness figure, low costs margin 
      - five degeneration units under each NMOS mirror copy (copies at 0.64 of the diode
        current), which lowers the crossover
      - make crossings (stab at the four crossings)
-     - pm_follow 68.5 / 73.3 / 59.3 / 73.6 deg at the four crossings: met
+     - pm_follow 68.9 / 74.6 / 60.6 / 74.6 deg at the four crossings: met
    * - N5
      - the wakeup bench's transient began from an unbiased, unparked operating point, which
        charged the pseudo-resistors' wells and left a -3.4 mV residual at ff_hot
      - medium
      - the transient starts from the recording state's operating point as initial conditions
      - wakeup at every corner
-     - residual +0.22 / -0.33 / -0.003 mV
+     - residual +0.23 / -0.39 / +0.01 mV
+   * - N6
+     - the wakeup bench's SOFT operating point fell back to ngspice's transient op in one tt
+       mismatch sample (3) once A2 changed, 1.9 mV off V_DC, and the bench gave no figure
+     - medium
+     - the SOFT and RELEASE operating points at ngspice's default reltol, as the offset bench (N3)
+     - wakeup_mismatch and wakeup_noise_mismatch (10 samples at tt)
+     - the sample lands within 0.1 uV of V_DC; every tt and ff_hot sample gives a figure. Open:
+       the gmin 1e-18 rerun of 3 of 10 ss_cold samples (wakeup bench) and 2 of 30 (offset
+       bench) takes the transient op since A2 changed; R1 is shown at the nominal corners only
+       (design notes)
+   * - model
+     - the real-number model's gain drifts from the transistors, or a wiring slip in the channel
+       (a second C_f unit in parallel) goes unseen
+     - high
+     - the model takes its parameters from block runs at each corner, and C_f from the design's
+       geometry, not from the channel's netlist
+     - locked row model_gain (command bench model, benches/model.py); tests/test_model.py (tone
+       fit, gain error in both orders, the model's gain, 2 x C_f and both corners in Icarus);
+       fault_wiring_slip
+     - gain_err_db 0.038 / 0.035 / 0.021 dB against 0.5: met; the fault is caught by model_gain
+   * - model, long records
+     - the model's wake-up or a long record with a field potential misbehaves
+     - medium
+     - make model-record (10 s of spikes over 1.5 mV of field potential), make model-wake (50
+       wake cycles driven by rtl/juramp_seq.sv); tests/test_model_records.py
+     - doc/model.md, run by hand at each corner's parameters
+     - both pass at every corner with that corner's parameters: spike gain 40.22 / 39.31 /
+       41.21 dB over 209 spikes, no clipped sample; worst wake error 1.83 / 1.43 / 2.49 mV
+       over 50 wakes
+   * - logic, states
+     - a state's length, the order of the switches or ready's timing is wrong
+     - high
+     - the sequencer's state code is its output vector
+     - locked row seq_bench (command bench seq, tb/juramp_seq_tb.sv in Icarus with the model):
+       every state's length for fs_count 0, 1, 80 and 255, one switch change per step, ready
+       with RECORD and the model's out within 5 mV then; tests/test_seq_bench.py;
+       fault_ready_early
+     - 0 failures of 740 checks: met; ready one cycle early gives 61 failures, caught
+   * - logic, reset
+     - an output unknown after reset
+     - high
+     - asynchronous clear of every flop by rst_n and pd
+     - locked row seq_reset (tb/juramp_seq_reset_tb.sv in Icarus, with and without a clock edge)
+     - 0 unknowns over 7218 checks: met
+   * - logic, layout
+     - the sequencer does not close timing or route cleanly in the kit's stock flow
+     - high
+     - flow/ (ORFS sky130hd, slow and fast Liberty, 5 % derate, pd and rst_n bounded by a 20 ns
+       maximum delay)
+     - locked rows flow_violations, flow_setup, flow_hold (command bench flow, flow/figures.py,
+       tests/test_flow_figures.py)
+     - 0 violations; setup slack 19.0 ns, hold slack 0.103 ns: met

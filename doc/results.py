@@ -197,9 +197,12 @@ def run_text(sources, specs):
     return ", ".join(benches)
 
 
-def summary_table(values, specs):
-    out = ["| row | limit | " + " | ".join(CORNERS) + " | unit | from |", "|---" * (len(CORNERS) + 4) + "|"]
+def summary_table(values, specs, corners=CORNERS, only_measured=False):
+    """Each row's figure at each corner; specs maps row names to the rows of the configuration."""
+    out = ["| row | limit | " + " | ".join(corners) + " | unit | from |", "|---" * (len(corners) + 4) + "|"]
     for spec in specs.values():
+        if only_measured and spec["name"] not in values:
+            continue
         got = values.get(spec["name"], {})
         by_corner = defaultdict(list)
         netlists = set()
@@ -209,17 +212,24 @@ def summary_table(values, specs):
                     by_corner[corner_of(place)].append(float(value))
                     netlists.add(netlist)
         cells = []
-        for corner in CORNERS:
+        for corner in corners:
             found = by_corner.get(corner, [])
             if len(found) > 1:
                 cells.append(f"{min(found):.4g} … {max(found):.4g}")
             else:
                 cells.append(f"{found[0]:.4g}" if found else "—")
-        if not any(corner in CORNERS for corner in by_corner) and by_corner:
+        if not any(corner in corners for corner in by_corner) and by_corner:
             cells[0] = ", ".join(f"{v:.4g}" for corner in by_corner for v in by_corner[corner])
         source = source_text([spec["name"]], netlists, specs) if netlists else "not measured"
         out.append(f"| {spec['name']} | {limit_text(spec)} | " + " | ".join(cells) + f" | {spec.get('unit', '')} | {source} |")
     return "\n".join(out)
+
+
+def table(values, corners=CORNERS, only_measured=False, specs=None):
+    """summary_table over other corners (the crossings), with the channel's rows unless specs is
+    given as a list of rows."""
+    rows_by_name = rows() if specs is None else {spec["name"]: spec for spec in specs}
+    return summary_table(values, rows_by_name, corners, only_measured)
 
 
 def characteristics_table(values, specs, run_dir):

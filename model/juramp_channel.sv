@@ -3,7 +3,7 @@
 module juramp_channel #(
   // reference, output level and swing
   parameter real vref       = 0.9,
-  parameter real offset     = 0.31e-3,
+  parameter real offset     = -0.13e-3,
   parameter real out_min    = 0.084,
   parameter real out_max    = 1.751,
 
@@ -26,7 +26,7 @@ module juramp_channel #(
   parameter real r_m        = 1.4125e7,
 
   // noise frozen on the electrode node when S3 opens, rms at out
-  parameter real frozen_rms = 0.81e-3,
+  parameter real frozen_rms = 0.77e-3,
   parameter integer seed    = 1,
 
   // internal time step, seconds

@@ -119,7 +119,8 @@ machine. `make corners` runs the whole sign-off with every passed item printed. 
 runs each block's shortest bench once at the four crossings of the specification's ranges (outside
 CI, about 15 minutes on 8 cores) and writes doc/crossings.md. `make docs` rewrites the results
 tables from the last `signoff run`, and `make plots` runs the datasheet's sweeps and draws its
-plots (matplotlib).
+plots (matplotlib). `make flow` places and routes the sequencer, and `make model-record` and
+`make model-wake` run the model's long records (doc/model.md).
 
 ## Files
 
@@ -134,10 +135,14 @@ plots (matplotlib).
 | cells/ps2nw_diode.spice | the kit's n-well diode model, wrapped (the kit's combined models lack it) |
 | cells/juramp_channel.spice | the top: the leaves, C_f and C_I (cap_mim_m3_1), stability probes |
 | rtl/juramp_seq.sv | the wake-up sequencer (synthesisable SystemVerilog), rtl/juramp_seq_cosim.sv its d_cosim wrapper |
-| benches/ | the ngspice benches, one per figure group; benches/measure/ the scripts that turn runs into figures |
+| tb/ | the sequencer's self-checking testbench around the channel's model, and its reset test (Icarus) |
+| flow/ | the sequencer through the kit's stock OpenROAD flow (sky130hd): config.mk, constraint.sdc, run.sh, and the script that reads its reports |
+| model/ | the channel's real-number SystemVerilog model, and the testbenches of its gain run and long records |
+| benches/ | the ngspice benches, one per figure group; benches/measure/ the scripts that turn runs into figures; benches/model.py, benches/seq.py the model's and the logic's command benches; benches/plots/ the datasheet's sweeps |
 | signoff/ | juramp.toml (the channel, every locked row), juramp_ota.toml (A1 drawn: DRC, LVS, its extracted phase margin), their locked limits, and the pending list |
 
 The datasheet is doc/datasheet.md, and the design margins behind it are in
-doc/internal-checks.md. Design failures and their fixes are in doc/design-notes.md, the design
+doc/internal-checks.md. The model, its parameters and its long records are described in
+doc/model.md. Design failures and their fixes are in doc/design-notes.md, the design
 review's findings and the runs that cover them in doc/design_review.rst, and the crossings'
 results in doc/crossings.md.

@@ -16,32 +16,33 @@ is listed in signoff/pending or kept as a row.
 
 | row | limit | ff_hot_lowv | ss_cold_highv | ss_rc_low | ff_rc_high | unit | from |
 |---|---|---|---|---|---|---|---|
-| gain | ≥ 38 | 41.59 | 39.67 | 41.57 | 39.66 | dB | A1 extracted, rest schematic |
-| noise | ≤ 6 | 5.894 | 4.496 | 4.849 | 5.469 | uVrms | A1 extracted, rest schematic |
-| f_low | ≤ 300 | 33.3 | 0.005751 | 0.008684 | 21.94 | Hz | A1 extracted, rest schematic |
-| f_high | ≥ 10000 | 1.189e+04 | 1.581e+04 | 1.402e+04 | 1.327e+04 | Hz | A1 extracted, rest schematic |
+| gain | ≥ 38 | 41.58 | 39.67 | 41.57 | 39.66 | dB | A1 extracted, rest schematic |
+| noise | ≤ 6 | 5.682 | 4.266 | 4.607 | 5.327 | uVrms | A1 extracted, rest schematic |
+| f_low | ≤ 300 | 33.31 | 0.005739 | 0.008696 | 21.95 | Hz | A1 extracted, rest schematic |
+| f_high | ≥ 10000 | 1.19e+04 | 1.581e+04 | 1.403e+04 | 1.328e+04 | Hz | A1 extracted, rest schematic |
 | wakeup | ≤ 200 | 150.5 | 150.5 | 150.5 | 150.5 | us | A1 extracted, rest schematic |
-| idd | ≤ 16 | 12.65 | 12.77 | 12.8 | 12.6 | uA | A1 extracted, rest schematic |
-| ipd | ≤ 100 | 4.934 | 3.734 | 3.744 | 4.924 | nA | A1 extracted, rest schematic |
-| noise_stretch | ≤ 4 (stretch) | 5.894 | 4.496 | 4.849 | 5.469 | uVrms | A1 extracted, rest schematic |
-| pm_main | ≥ 45 | 92.52 | 91.44 | 92.75 | 91.17 | deg | A1 extracted, rest schematic |
-| pm_follow | ≥ 45 | 68.51 | 73.28 | 59.29 | 73.57 | deg | A1 extracted, rest schematic |
-| pm_opamp | ≥ 45 | 58.96 | 86.75 | 67.27 | 92.35 | deg | A1 extracted, rest schematic |
-| pm_servo | ≥ 45 | 100.2 | 102.6 | 100.3 | 102.5 | deg | A1 extracted, rest schematic |
-| pm_settle | ≥ 45 | 74.83 | 91.35 | 100.4 | 75.42 | deg | A1 extracted, rest schematic |
-| gmin_offset | ≥ -0.5 … ≤ 0.5 | -8.592e-05 | -0.3701 | -0.3313 | -9.63e-05 | mV | A1 extracted, rest schematic |
-| gmin_wakeup | ≥ -0.5 … ≤ 0.5 | -8.589e-05 | -0.3701 | -0.3313 | -9.633e-05 | mV | A1 extracted, rest schematic |
-| leak_drop | ≥ -2 … ≤ 2 | 0.7626 | 0.4669 | 0.4226 | 0.7682 | mV | A1 extracted, rest schematic |
+| idd | ≤ 16 | 14.13 | 14.28 | 14.31 | 14.09 | uA | A1 extracted, rest schematic |
+| ipd | ≤ 100 | 4.937 | 3.71 | 3.55 | 4.94 | nA | A1 extracted, rest schematic |
+| noise_stretch | ≤ 4 (stretch) | 5.682 | 4.266 | 4.607 | 5.327 | uVrms | A1 extracted, rest schematic |
+| pm_main | ≥ 45 | 92.51 | 91.44 | 92.75 | 91.16 | deg | A1 extracted, rest schematic |
+| pm_follow | ≥ 45 | 68.86 | 74.55 | 60.61 | 74.55 | deg | A1 extracted, rest schematic |
+| pm_opamp | ≥ 45 | 62.94 | 66.11 | 77.53 | 88.43 | deg | A1 extracted, rest schematic |
+| pm_servo | ≥ 45 | 100.2 | 102.4 | 100.2 | 102.5 | deg | A1 extracted, rest schematic |
+| pm_settle | ≥ 45 | 75 | 91.48 | 100.7 | 75.95 | deg | A1 extracted, rest schematic |
+| gmin_offset | ≥ -0.5 … ≤ 0.5 | -8.568e-05 | -0.3694 | -0.3306 | -9.509e-05 | mV | A1 extracted, rest schematic |
+| gmin_wakeup | ≥ -0.5 … ≤ 0.5 | -8.564e-05 | -0.3694 | -0.3307 | -9.509e-05 | mV | A1 extracted, rest schematic |
+| leak_drop | ≥ -2 … ≤ 2 | 0.7468 | 0.4598 | 0.4163 | 0.7463 | mV | A1 extracted, rest schematic |
 | ibias_pd | ≥ -0.1 … ≤ 1.7 | -0.0004263 | -0.0004035 | -0.0004528 | -0.0003863 | V | A1 extracted, rest schematic |
-| wakeup_noise | ≤ 5 | 3.48 | 2.13 | 3.033 | 2.437 | mV | A1 extracted, rest schematic |
-| pd_vref | ≤ 10 | 3.363 | 3.718 | 3.731 | 3.341 | nA | A1 extracted, rest schematic |
-| pm_soft | ≥ 45 | 59.55 | 66.91 | 61.54 | 64.2 | deg | A1 extracted, rest schematic |
+| wakeup_noise | ≤ 5 | 3.332 | 2.041 | 2.9 | 2.344 | mV | A1 extracted, rest schematic |
+| pd_vref | ≤ 10 | 3.363 | 3.692 | 3.536 | 3.355 | nA | A1 extracted, rest schematic |
+| pm_soft | ≥ 45 | 59.76 | 66.44 | 61.76 | 64.52 | deg | A1 extracted, rest schematic |
 | pr_symmetry | ≤ 3 | 2.233 | 1.015 | 1.017 | 2.233 |  | A1 extracted, rest schematic |
 | pr_coupling | ≤ 5 | 1.971 | 2.286 | 2.27 | 1.99 | fF | A1 extracted, rest schematic |
 | wakeup_budget | ≤ 180 | 150.5 | 150.5 | 150.5 | 150.5 | us | A1 extracted, rest schematic |
-| psrr | ≥ 60 | 67.48 | 74.92 | 71.78 | 73.75 | dB | A1 extracted, rest schematic |
-| thd | ≤ 1 | 0.3779 | 0.0307 | 0.1207 | 0.1667 | % | A1 extracted, rest schematic |
+| psrr | ≥ 60 | 65.65 | 73.7 | 69.77 | 67.52 | dB | A1 extracted, rest schematic |
+| thd | ≤ 1 | 0.3752 | 0.03052 | 0.1206 | 0.1654 | % | A1 extracted, rest schematic |
 | aol | ≥ 60 | 66.7 | 76.19 | 69.83 | 73.12 | dB | A1 extracted, rest schematic |
+| noise_a2_share | ≤ 40 | 34.41 | 34.47 | 34.24 | 34.4 | % | A1 extracted, rest schematic |
 
 The main amplifier alone, extracted (`signoff sim benches/crossings/juramp_ota_crossings.toml ota`):
 

@@ -40,7 +40,7 @@ The channel (cells/juramp_channel.spice, subcircuit juramp_channel):
 | vref | input | vdd/2 | reference of the integrator and of the tissue (bath); draws under 10 nA in power-down |
 | ibias | input | 0.5 uA sunk by the chip's reference, about 0.7 V when enabled | bias reference; the channel supplies the current from vdd through its own diode and clamps the pin to vss in power-down |
 | el | input | vref -/+ 10 mV of signal | electrode, through its own capacitance |
-| out | output | vref -/+ 0.5 V | amplifier output, into the 2 pF sampling capacitor |
+| out | output | vref -/+ 0.45 V for THD under 1 % | amplifier output, into the 2 pF sampling capacitor |
 | en | input | 0 or vdd | 1 biases the channel |
 | park | input | 0 or vdd | 1 holds out and vi at vref |
 | fs_r | input | 0 or vdd | 1 closes S1, the servo through R_fs |
@@ -148,14 +148,23 @@ unknown levels and was not simulated.
 
 ![harmonic distortion against output amplitude](thd.png)
 
+The distortion reaches 1 % at an output amplitude of THD_CROSS (thd_sweep bench, 1 kHz). The
+noise density and the distortion sweep come from the datasheet's own configuration
+(benches/plots/juramp_plots.toml, `make plots`), which adds those two benches to the channel's.
+
 ## Layout
 
 A1, the main amplifier, is drawn by layout/juramp_ota.py (klayout.db) and extracted for every
 channel bench. Its input pair is common-centroid with dummies, and its mirrors and degeneration
-resistors are interdigitated inside guard rings. The other blocks are on the schematic. The
-sequencer is placed and routed by the kit's stock OpenROAD flow (flow/).
+resistors are interdigitated inside guard rings. The other blocks are on the schematic.
 
 ![layout of A1](layout.png)
+
+The sequencer is synthesised, placed and routed by the kit's stock OpenROAD flow for the sky130hd
+standard cells (flow/, `make flow`): 16 flops and 185 cells on a 60.9 x 60.9 um die, with no
+routing or DRC violation and 0.103 ns of hold slack at the fast corner (internal checks).
+
+![layout of the sequencer](seq_layout.png)
 
 ## Application notes
 
@@ -171,4 +180,5 @@ simulated, and no large input below the lower corner apart from the model's long
 
 Internal checks (phase margins, gmin reruns, leakage budgets, the sequencer's timing) are on a
 page of their own, doc/internal-checks.md. The real-number model for chip-level simulation is
-described in doc/model.md.
+described in doc/model.md. Its mid-band gain agrees with the transistors' within 0.04 dB at
+every corner (model gain error above).

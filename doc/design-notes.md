@@ -732,3 +732,23 @@ The stretch row (4 uVrms) is still not met: even without A2 the noise at ff_hot 
 4.4 uVrms. A1, now 55 % of the power, would have to give up a third of its noise, which means
 redrawing it.
 
+
+**The wakeup bench's SOFT operating point fell back in a tt mismatch sample.** With the new A2, the
+first full `signoff run` gave no wakeup_mismatch figure for tt sample 3: the SOFT state's .op of
+the frozen-charge deck failed gmin and source stepping at reltol 1e-4 and took the transient op,
+1.9 mV off V_DC. A .nodeset of the recording state's node voltages did not help. At ngspice's
+default reltol, as the offset bench runs (N3), it converged within 0.1 uV of V_DC, and the tt
+nominal figures were unchanged to five digits. Fix: the SOFT and RELEASE operating points at the
+default reltol (benches/wakeup.py).
+
+**Open: the gmin reruns of some ss_cold mismatch samples do not converge.** The R1 pair reruns the
+recording .op with gmin at 1e-18 S. With the new A2 that rerun took the transient op in 3 of 10
+ss_cold samples of the wakeup bench (`signoff sim signoff/juramp.toml wakeup --corner ss_cold
+--samples 10`, out 0.8 V off) and in 2 of 30 of the offset bench (samples 1 and 4, where signoff
+notes the fallback). With the previous A2 the wakeup bench's first four ss_cold samples converged.
+Neither reltol 1e-3, 3000 Newton steps nor a .nodeset of the first .op's node voltages brought
+sample 1 to a dc solution. The rows that gate the gmin reruns are judged at the three nominal
+corners, where they read -0.010 / -0.33 / -0.0001 mV, and the wake-up's mismatch rows at tt,
+where every sample converges; the ss_cold samples' offsets come from the first .op, which
+converged. So the gmin independence of the output level (R1) is shown at the nominal corners
+but not for every mismatch sample at ss_cold.

@@ -69,7 +69,7 @@ extracted, the other blocks schematic).
 | parameter | tt default | from |
 |---|---|---|
 | vref | 0.9 V | vdd/2 |
-| offset | 0.31 mV | A2's offset as a follower, less the leakage into s times R_eq |
+| offset | -0.13 mV | A2's offset as a follower, less the leakage into s times R_eq |
 | out_min, out_max | 0.084 V, 1.751 V | A1 open loop with its inputs 100 mV apart, each way |
 | c_el | 78.5 pF | the electrode |
 | c_f | 0.6994 pF | the kit's cap_mim_m3_1 of 18.55 x 18.55 um, the design's C_f unit |
@@ -82,7 +82,7 @@ extracted, the other blocks schematic).
 | r_eq, r_f | 5.235 TΩ | the pseudo-resistors' small-signal resistance at 1 uHz, at rest |
 | r_fs | 520.7 kΩ | S1 with R_fs, SETTLE state, at 1 Hz |
 | r_m | 14.12 MΩ | S3 with its replica, SOFT state, at 1 Hz |
-| frozen_rms | 0.81 mV | the wakeup bench's frozen-noise estimate, rms at out |
+| frozen_rms | 0.77 mV | the wakeup bench's frozen-noise estimate, rms at out |
 | seed | 1 | the frozen-noise generator |
 | step | 0.25 us | internal time step |
 
@@ -102,16 +102,16 @@ signoff/juramp.toml model --corner CORNER`, A1 extracted, the other blocks schem
 | figure | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|
 | model gain at 1 kHz | 40.648 | 39.695 | 41.624 | dB |
-| transistor gain at 1 kHz | 40.61 | 39.66 | 41.605 | dB |
-| gain_err_db | 0.038 | 0.035 | 0.019 | dB |
+| transistor gain at 1 kHz | 40.61 | 39.66 | 41.603 | dB |
+| gain_err_db | 0.038 | 0.035 | 0.021 | dB |
 | model f_high | 14078 | 15670 | 12143 | Hz |
 | model f_low | 0.268 | 0.0059 | 34.9 | Hz |
 
 With the planted fault fault_wiring_slip applied to a copy of the project, the same command at tt
 read a transistor gain of 34.785 dB and gain_err_db = 5.864 dB.
 
-The transistors' corners from the ac bench are f_high 14130, 15660 and 12210 Hz and f_low 0.259,
-0.0057 and 33.4 Hz, so the model's f_low lies 3.6 to 4.5 % above them and its f_high within 0.6 %.
+The transistors' corners from the ac bench are f_high 14130, 15670 and 12220 Hz and f_low 0.259,
+0.0058 and 33.4 Hz, so the model's f_low lies 3.3 to 4.5 % above them and its f_high within 0.7 %.
 Neither corner is gated.
 
 The model leaves out the amplifiers' noise (except the frozen draw), slewing, distortion below the
@@ -139,15 +139,22 @@ out stays within 5 mV of vref + offset for 100 us from every rise of ready.
 
 | record | corner | result |
 |---|---|---|
-| model-record | tt | pass: 209 spikes, spike gain 40.22 dB (min and max), out 0.734–1.072 V, no clipped sample |
-| model-record | ss_cold (FROZEN_RMS=0.63e-3) | pass: 209 spikes, spike gain 39.31 dB, out 0.701–1.005 V, no clipped sample |
-| model-record | ff_hot (FROZEN_RMS=1.10e-3) | pass: 209 spikes, spike gain 41.21 dB, out 0.908–0.999 V (the 35 Hz corner takes most of the field potential), no clipped sample |
-| model-wake | tt | pass: 50 wakes, ready at most 150.8 us after pd, worst error 1.92 mV |
-| model-wake | ss_cold (FROZEN_RMS=0.63e-3) | pass: 50 wakes, ready at most 150.8 us after pd, worst error 1.49 mV |
-| model-wake | ff_hot (FROZEN_RMS=1.10e-3) | pass: 50 wakes, ready at most 150.8 us after pd, worst error 2.61 mV |
+| model-record | tt | pass: 209 spikes, spike gain 40.22 dB (min and max), out 0.734–1.071 V, no clipped sample |
+| model-record | ss_cold | pass: 209 spikes, spike gain 39.31 dB, out 0.701–1.005 V, no clipped sample |
+| model-record | ff_hot | pass: 209 spikes, spike gain 41.21 dB, out 0.908–0.998 V (the 35 Hz corner takes most of the field potential), no clipped sample |
+| model-wake | tt | pass: 50 wakes, ready at most 150.8 us after pd, worst error 1.83 mV |
+| model-wake | ss_cold | pass: 50 wakes, ready at most 150.8 us after pd, worst error 1.43 mV |
+| model-wake | ff_hot | pass: 50 wakes, ready at most 150.8 us after pd, worst error 2.49 mV |
 
-Both benches also build with Verilator 5 (`verilator --binary --timing`), which gives the same
-figures for model-wake at tt and for a 1 s model-record at tt, about ten times faster.
+Each corner's record took the parameters that the model bench wrote in the `signoff run
+signoff/juramp.toml` of the present design (MODEL_PARAMS, a copy of its model folder) and the
+wakeup bench's frozen-noise estimate of the same run (FROZEN_RMS = 0.773, 0.602 and 1.047 mV).
+Icarus took about three minutes for both records at each corner.
+
+Both benches also build with Verilator 5 (`verilator --binary --timing`). With the tt defaults
+that the model had before A2's issue-7 change (offset 0.31 mV, frozen_rms 0.81 mV), Verilator gave
+the same figures as Icarus for model-wake and for a 1 s model-record, about ten times faster. That
+comparison was not repeated with the present defaults.
 
 The transistor record bench reads spike gains of 40.24, 39.26 and 41.19 dB at tt, ss_cold and
 ff_hot (the function rows). In the model the wake error is the frozen draw alone, because the
