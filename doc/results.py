@@ -215,11 +215,11 @@ def summary_table(values, specs, corners=CORNERS, only_measured=False):
         for corner in corners:
             found = by_corner.get(corner, [])
             if len(found) > 1:
-                cells.append(f"{min(found):.4g} … {max(found):.4g}")
+                cells.append(f"{number(min(found))} … {number(max(found))}")
             else:
-                cells.append(f"{found[0]:.4g}" if found else "—")
+                cells.append(number(found[0]) if found else "—")
         if not any(corner in corners for corner in by_corner) and by_corner:
-            cells[0] = ", ".join(f"{v:.4g}" for corner in by_corner for v in by_corner[corner])
+            cells[0] = ", ".join(number(v) for corner in by_corner for v in by_corner[corner])
         source = source_text([spec["name"]], netlists, specs) if netlists else "not measured"
         out.append(f"| {spec['name']} | {limit_text(spec)} | " + " | ".join(cells) + f" | {spec.get('unit', '')} | {source} |")
     return "\n".join(out)

@@ -19,7 +19,7 @@ is listed in signoff/pending or kept as a row.
 | gain | ≥ 38 | 41.58 | 39.67 | 41.57 | 39.66 | dB | A1 extracted, rest schematic |
 | noise | ≤ 6 | 5.682 | 4.266 | 4.607 | 5.327 | uVrms | A1 extracted, rest schematic |
 | f_low | ≤ 300 | 33.31 | 0.005739 | 0.008696 | 21.95 | Hz | A1 extracted, rest schematic |
-| f_high | ≥ 10000 | 1.19e+04 | 1.581e+04 | 1.403e+04 | 1.328e+04 | Hz | A1 extracted, rest schematic |
+| f_high | ≥ 10000 | 11895 | 15810 | 14027 | 13276 | Hz | A1 extracted, rest schematic |
 | wakeup | ≤ 200 | 150.5 | 150.5 | 150.5 | 150.5 | us | A1 extracted, rest schematic |
 | idd | ≤ 16 | 14.13 | 14.28 | 14.31 | 14.09 | uA | A1 extracted, rest schematic |
 | ipd | ≤ 100 | 4.937 | 3.71 | 3.55 | 4.94 | nA | A1 extracted, rest schematic |
