@@ -10,8 +10,8 @@
 #   make layout    the main amplifier's GDS (build/gds/juramp_ota.gds) from layout/juramp_ota.py
 #   make docs      after make corners: the results tables (README.md, doc/datasheet.md,
 #                  doc/internal-checks.md)
-#   make plots     after make corners: the datasheet's sweeps (outside CI) and its plots (needs
-#                  matplotlib)
+#   make plots     after make corners: the datasheet's sweeps (outside CI), its plots (needs
+#                  matplotlib) and the layout pictures of A1 and the routed sequencer
 #   make setup     the Python packages the scripts and tests import (numpy, pytest)
 #   make cosim     the sequencer's ngspice d_cosim library (build/seq/juramp_seq_cosim.so)
 #   make lint synth  the sequencer through Verilator's lint and Yosys' synthesis
@@ -106,6 +106,8 @@ plots: cosim layout
 	  -j 3 --out build/plots
 	$(PYTHON) doc/plots.py
 	$(KLAYOUT_PYTHON) layout/png.py
+	flow/run.sh
+	$(KLAYOUT_PYTHON) flow/png.py
 
 clean:
 	$(MAKE) -C rtl clean
