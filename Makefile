@@ -107,7 +107,7 @@ plots: cosim layout
 	$(PYTHON) doc/plots.py
 	$(KLAYOUT_PYTHON) layout/png.py
 	flow/run.sh
-	$(KLAYOUT_PYTHON) flow/png.py
+	$(KLAYOUT_PYTHON) layout/png.py seq
 
 clean:
 	$(MAKE) -C rtl clean

@@ -26,19 +26,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+from spicerun import BenchError, ngspice, value
+
 import numpy as np
 
 ROOT = Path.cwd()
 C_EL = 78.5e-12          # the electrode of the bench conditions
 TONE_HZ = 1e3
-ERRORS = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|Timestep too small|"
-                    r"failed to load|Unable to open|no such vector|could not find", re.I | re.M)
-
-
-class BenchError(Exception):
-    pass
-
-
 def tone_fit(time, signal, freq):
     """Amplitude of the tone at freq in signal, least squares with an offset and a slope beside it."""
     time = np.asarray(time, dtype=float)
@@ -102,31 +96,6 @@ def deck(title, body, rigs=()):
         lines.append(f".include {ROOT}/cells/juramp_channel.spice")
     lines += [f".include {ROOT}/benches/{rig}" for rig in rigs]
     return "\n".join(lines + [body, ".end", ""])
-
-
-def ngspice(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or ERRORS.search(log):
-        bad = [line for line in log.splitlines() if ERRORS.search(line)][:2]
-        raise BenchError(f"ngspice {name}: exit {done.returncode}; {' | '.join(bad)}; see {folder}/{name}.log")
-    if "Transient op finished" in log:
-        raise BenchError(f"ngspice {name}: the operating point converged only by the transient fallback")
-    return log
-
-
-def value(log, name, run):
-    found = re.findall(rf"(?im)^{re.escape(name)}\s*=\s*(\S+)", log)
-    try:
-        number = float(found[-1])
-    except (IndexError, ValueError):
-        raise BenchError(f"ngspice {run}: printed no {name}")
-    if not math.isfinite(number):
-        raise BenchError(f"ngspice {run}: {name} is not finite")
-    return number
 
 
 BLOCKS = """

@@ -32,9 +32,10 @@ wake-ups). Exits non-zero, printing no figure, when a run fails or a figure can'
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from spicerun import BenchError, ngspice, value
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "measure"))
 import wake  # noqa: E402
@@ -48,44 +49,11 @@ OP_BAND = 20e-3   # out in the SOFT and RELEASE operating points may sit this fa
 RIG_NODES = {"el", "el_i", "out", "vref", "vref_dut", "ibias", "en", "park", "fs_r", "fs_c", "fs_m"}
 
 ROOT = Path.cwd()
-ERRORS = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|Timestep too small|"
-                    r"failed to load|Unable to open|no such vector|could not find", re.I | re.M)
-
-
-class BenchError(Exception):
-    pass
-
-
 def deck(title, body, rig="rig.inc"):
     return "\n".join([f"* {title}", f'.include "{os.environ["SIGNOFF_HEADER"]}"',
                       f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
                       f".include {ROOT}/cells/juramp_channel.spice",
                       f".include {ROOT}/benches/{rig}", body, ".end", ""])
-
-
-def ngspice(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or ERRORS.search(log):
-        bad = [line for line in log.splitlines() if ERRORS.search(line)][:2]
-        raise BenchError(f"ngspice {name}: exit {done.returncode}; {' | '.join(bad)}; see {folder}/{name}.log")
-    if "Transient op finished" in log:
-        raise BenchError(f"ngspice {name}: the operating point converged only by the transient fallback")
-    return log
-
-
-def value(log, name, run):
-    found = re.findall(rf"(?im)^{re.escape(name)}\s*=\s*(\S+)", log)
-    try:
-        number = float(found[-1])
-    except (IndexError, ValueError):
-        raise BenchError(f"ngspice {run}: printed no {name}")
-    if not math.isfinite(number):
-        raise BenchError(f"ngspice {run}: {name} is not finite")
-    return number
 
 
 def initial_state(log):

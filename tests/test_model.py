@@ -3,6 +3,7 @@ import importlib.util
 import math
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
 spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)

@@ -625,7 +625,7 @@ Figures (`make flow`, and `signoff sim signoff/juramp.toml flow`, which gave the
 The worst register path (fs_count[0] to count_q[1]) has 793 ns of setup slack at the slow corner.
 The routed block has 16 flops and 185 standard cells without fill (46 taps, 28 timing-repair
 buffers, 3 clock buffers) on a 60.9 um by 60.9 um die. A whole run takes about 3 minutes on two
-cores. doc/seq_layout.png is drawn from build/flow by flow/png.py.
+cores. doc/seq_layout.png is drawn from build/flow by `layout/png.py seq`.
 
 **The hot slow Liberty was not the slow one.** The first flow repaired at ss_100C_1v60. Timing
 the same routed design (build/flow, flow/sta.tcl) with ss_n40C_1v60 read a setup slack of 18.82 ns
