@@ -570,8 +570,9 @@ unknowns.
 **The planted fault.** tests/faults/ready_early.patch decodes ready from the next state, so it
 rises in the last cycle of SOFT. On a patched copy, `signoff sim signoff/juramp.toml seq --corner
 tt` printed failures = 61 (20 wakes, each flagged as ready rising before RECORD, as an unknown code
-and as an out-of-order step, plus the unknown code at time 0) and unknowns = 0. tests/
-test_seq_bench.py repeats this on a copy. The full `signoff run --only faults` was not run.
+and as an out-of-order step, plus the unknown code at time 0) and unknowns = 0.
+tests/test_seq_bench.py repeats this on a copy. The whole `signoff run signoff/juramp.toml` later
+caught it as well (faults: 3 of 3 passed).
 
 **$countones miscounted in Icarus 13.** In a small test program compiled with `iverilog
 -g2012`, `$countones(a ^ b)` of two 5-bit variables whose difference has two ones gave 18, and
@@ -655,9 +656,10 @@ ratio C_el/C_f is 41.00 dB, and three figures bring the mid-band gain down to 40
 open-loop gain (6112, 0.16 dB), the coupling from out into s (2.2 fF, 0.14 dB through C_I and the
 integrator) and the settle network's and R_f's capacitance from x to out (2.2 fF, 0.03 dB). A1's
 input capacitance (1.29 pF) moves it by 0.005 dB only. The upper pole takes another 0.02 dB at
-1 kHz. With these the model's gain at 1 kHz lies 0.038, 0.035 and 0.019 dB from
+1 kHz. With these the model's gain at 1 kHz lay 0.038, 0.035 and 0.019 dB from
 the transistors' at tt, ss_cold and ff_hot (`signoff sim signoff/juramp.toml model --corner ...`,
-A1 extracted, the rest schematic).
+A1 extracted, the rest schematic), and 0.038, 0.035 and 0.021 dB after A2's change in the
+`signoff run signoff/juramp.toml` that ends SIGNOFF PASS.
 
 A1's own coupling from inn to out is not measured: with inn driven and out held, the current into
 out is dominated by A1's transconductance, whose phase lag at 1 kHz would read as capacitance. Only
