@@ -10,7 +10,7 @@ channel from power-down in a fixed, bounded sequence of switch states that ends 
 150.5 us after pd is released.
 
 The channel is recorded into a 2 pF sampling capacitor, and its output rests at vref plus an
-untrimmed offset of a few millivolts.
+untrimmed offset within 1.6 mV at 3 sigma of mismatch (offset bench).
 
 ```
  tissue (vref + v_sig)        electrode                         ┌──── C_f (MIM) ───┐
