@@ -730,9 +730,12 @@ pm_settle moved by less than 0.2 of their units. The pair's drain-source voltage
 (scratch .op). At the four crossings (stab, noise and power) pm_opamp is 62.9 deg or more, A2's
 share 34.2 to 34.5 % and the noise 5.68 uVrms at most (ff_hot_lowv).
 
-The stretch row (4 uVrms) is still not met: even without A2 the noise at ff_hot would be about
-4.4 uVrms. A1, now 55 % of the power, would have to give up a third of its noise, which means
-redrawing it.
+The stretch row (4 uVrms) is still not met, and it is out of reach within the supply-current row.
+At ff_hot the noise power must fall to 52 % of today's (4.0 against 5.57 uVrms). Even without A2
+the noise there would be about 4.5 uVrms (A2 35 %). A1 carries 55 % of the power, nearly all of it
+thermal noise that falls as 1/I in weak inversion, and idd leaves it 1.8 uA of the 16 uA row
+(14.2 uA now), which would take about 8 % off the channel's noise power, not 48 %. The stretch
+row gates nothing and is printed as missed in every run.
 
 
 **The wakeup bench's SOFT operating point fell back in a tt mismatch sample.** With the new A2, the
