@@ -102,7 +102,7 @@ docs:
 	$(PYTHON) doc/results.py
 
 plots: cosim layout
-	signoff sim benches/plots/juramp_plots.toml noise_density thd_sweep --corner tt,ss_cold,ff_hot \
+	signoff sim benches/plots/juramp_plots.toml noise_density thd_sweep supply_step lfp --corner tt,ss_cold,ff_hot \
 	  -j 3 --out build/plots
 	$(PYTHON) doc/plots.py
 	$(KLAYOUT_PYTHON) layout/png.py

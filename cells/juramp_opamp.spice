@@ -1,7 +1,8 @@
 .subckt juramp_opamp vdd vss inp inn out vbp enb
 
 * tail
-* nine units of the bias line, 4.5 uA
+* nine units of the bias line, 4.5 uA: the pair's thermal noise then keeps A2 near 35 % of the
+* channel's noise power
 xt1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xt2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xt3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -36,7 +37,7 @@ xm4b x2 x1 s4 vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 
 xm4c x2 x1 s4 vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * mirror degeneration
-* four units a side
+* four units a side: their drop at 4.5 uA leaves the pair 0.27 V of drain-source voltage
 xrs3a s3   rs3a vss sky130_fd_pr__res_high_po w=0.5 l=48
 xrs3b rs3a rs3b vss sky130_fd_pr__res_high_po w=0.5 l=48
 xrs3c rs3b rs3c vss sky130_fd_pr__res_high_po w=0.5 l=48

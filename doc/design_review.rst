@@ -4,8 +4,8 @@ juramp — design review
 Every finding of the reviews of the plan and of the first cut, with its failing case, its
 severity, what was done, and the run that covers it. The reviews are those of "juramp — design
 review of the plan": R1–R11 on the plan, the second review's two cases on the plan, F1–F9 on the
-first cut, R12–R17 on the revised plan; N1–N6 were found while building the second cut and the
-logic, and the last rows cover the model and the logic. Unless a row says otherwise, figures are
+first cut, R12–R17 on the revised plan; N1–N8 were found while building the second cut, the
+logic and the datasheet, and the last rows cover the model and the logic. Unless a row says otherwise, figures are
 tt / ss_cold / ff_hot from ``signoff run signoff/juramp.toml``
 with the main amplifier extracted from its layout and every other block on the schematic
 (ngspice 45, the kit's models). Severity: high breaks a binding row or the channel's function in
@@ -148,8 +148,8 @@ silicon, medium breaks a design target or a robustness figure, low costs margin 
      - wells on the middle node, one shared well, asymmetric drain junctions, the out-side
        device 1.2/2 so that its gate ties the well to part of out's swing
      - own rows pr_symmetry (element bench), dc_walk (20 ms of a 0.3 V tone)
-     - symmetry 1.42 / 1.02 / 2.23 (limit 3); dc_walk -0.36 / +0.27 / +0.09 mV against +-1:
-       met
+     - symmetry 1.42 / 1.02 / 2.23 (limit 3); dc_walk -0.36 / +0.26 / +0.09 mV against +-1:
+       met at 1 kHz; below 1 kHz not met (N7)
    * - F6
      - A2 is the largest noise source
      - medium
@@ -267,6 +267,20 @@ silicon, medium breaks a design target or a robustness figure, low costs margin 
        the gmin 1e-18 rerun of 3 of 10 ss_cold samples (wakeup bench) and 2 of 30 (offset
        bench) takes the transient op since A2 changed; R1 is shown at the nominal corners only
        (design notes)
+   * - N7
+     - a large tissue signal below 1 kHz moves out's mean: the pseudo-resistors' cancellation
+       (F5) was shown at 1 kHz only
+     - high
+     - none yet (pending row lfp_rectification)
+     - lfp bench of the datasheet's configuration, 2.5 mV at 100 Hz for 0.3 s (outside CI)
+     - +86 mV at ff_hot (settled), -3.3 mV at tt after 0.3 s and still falling, under 0.1 mV at
+       ss_cold; +51 mV at ff_hot for 2.5 mV at 10 Hz (scratch copy): open
+   * - N8
+     - a supply step reaches out (psrr covers only 1 kHz small signal)
+     - medium
+     - none needed so far
+     - supply_step bench of the datasheet's configuration, 50 mV in 1 us (outside CI)
+     - out moves 2.0 / 2.0 / 3.1 mV at its peak, about 20 uV at the input
    * - model
      - the real-number model's gain drifts from the transistors, or a wiring slip in the channel
        (a second C_f unit in parallel) goes unseen

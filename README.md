@@ -17,7 +17,9 @@ the noise frozen when the last switch opens is that of a 10 us window, not of th
 band. Every switch junction on the tera-ohm nodes is held at zero bias, so the switches add no
 leakage there at rest. Other leakage into the summing node still moves the output level: at
 ss_cold 1 fA moves it by about 0.19 V (offset bench), and the kit's models carry no gate leakage
-to show what silicon supplies.
+to show what silicon supplies. A large tissue signal below 1 kHz also moves it: 2.5 mV at 100 Hz moved
+it by 86 mV at ff_hot (lfp bench of `signoff sim benches/plots/juramp_plots.toml`), which is
+open and listed in signoff/pending.
 
 ```
  tissue (vref + v_sig)        electrode (bench)                 ┌──── C_f (MIM) ───┐

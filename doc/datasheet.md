@@ -9,6 +9,9 @@ every corner. The servo's time constant is seconds long, so a sequencer (juramp_
 channel from power-down in a fixed, bounded sequence of switch states that ends in recording
 150.5 us after pd is released.
 
+Unless a figure names another run, the figures here come from `signoff run signoff/juramp.toml`
+over its three corners, with A1 extracted from its layout and the other blocks on the schematic.
+
 The channel is recorded into a 2 pF sampling capacitor, and its output rests at vref plus an
 untrimmed offset within 1.6 mV at 3 sigma of mismatch (offset bench).
 
@@ -175,9 +178,22 @@ the table gives the shift of out per femtoampere injected into S and into the el
 At ss_cold a femtoampere into S moves out by about 0.2 V, and the silicon's leakage there is not
 known from the models.
 
-Supply rejection is characterised only as a 1 kHz small-signal figure. No supply step was
-simulated, and no large input below the lower corner apart from the model's long records
-(doc/model.md).
+A 50 mV supply step with a 1 us edge moves out by 2.0 / 2.0 / 3.1 mV at its peak (tt / ss_cold /
+ff_hot), about 20 uV referred to the input. 2 ms later out still sits 0.8 / 2.0 / -1.4 mV from its
+rest level, and the step back moves it by 2.7 / 3.5 / 2.5 mV (supply_step bench, `signoff sim
+benches/plots/juramp_plots.toml supply_step --corner tt,ss_cold,ff_hot`, schematic with A1
+extracted).
+
+A large tissue signal below 1 kHz moves the output's mean level. The likely cause is the
+pseudo-resistors' rectification, which the design notes show to set the distortion at ff_hot; it
+was not isolated at 100 Hz. A 2.5 mV tone at 100 Hz (out 0.27 to 0.29 V amplitude) moved it by +86 mV at ff_hot,
+where the servo settles within the run. At tt out's mean was 3.3 mV low after 0.3 s and still
+falling by 2.2 mV per 100 ms, and at ss_cold it had moved by less than 0.1 mV (lfp bench, the same
+command with lfp), since the servo there takes seconds. At 1 kHz and 0.3 V the shift is 1.6 mV at ff_hot
+(dcwalk bench). The channel keeps recording while the shift and the signal stay inside the output
+range, but a field potential of several millivolts below a few hundred hertz costs output headroom
+at the fast, hot corner. The model's long records do not show this effect, because the model's
+pseudo-resistors are linear.
 
 Internal checks (phase margins, gmin reruns, leakage budgets, the sequencer's timing) are on a
 page of their own, doc/internal-checks.md. The real-number model for chip-level simulation is

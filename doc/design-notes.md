@@ -757,3 +757,37 @@ corners, where they read -0.010 / -0.33 / -0.0001 mV, and the wake-up's mismatch
 where every sample converges; the ss_cold samples' offsets come from the first .op, which
 converged. So the gmin independence of the output level (R1) is shown at the nominal corners
 but not for every mismatch sample at ss_cold.
+
+## Datasheet (issue 7)
+
+The datasheet's tables are written by doc/results.py from the values and logs of a `signoff run`,
+and its sweeps and responses run in their own configuration (benches/plots/juramp_plots.toml,
+`make plots`), which adds four benches to the channel's. The supply-step bench brings its own
+supply source, so the rig is split into rig.inc (the supply) and rig_chip.inc (the rest).
+
+**A foreach variable ran into the file name.** The first thd_sweep wrote one table named thd_ for
+every amplitude: in `wrdata thd_$amp_mv.dat` ngspice read the variable's name up to the extension.
+After the first transient the ac plot's gain was out of scope, so every later amplitude failed
+("RHS invalid"). Fix: `set table = thd_{$amp_mv}.dat`, and the gain goes into a variable before
+the loop.
+
+**doc/crossings.py broke with the results script.** The rewritten doc/results.py dropped the
+function that doc/crossings.py imports, and `make crossings` stopped after its runs. Fix: a
+`table` function for other corners, which both scripts use.
+
+**A large low-frequency tone moves out's mean (open).** The review at the end of issue 7 asked for
+a large input below the band and a supply step, which no row had covered. The lfp bench (2.5 mV
+at 100 Hz, out 0.27 to 0.29 V amplitude, 0.3 s) moved out's mean by +86 mV at ff_hot, where the
+servo settles in a few milliseconds; at tt it was -3.3 mV after 0.3 s and still falling by
+2.2 mV per 100 ms, and at ss_cold under 0.1 mV (`signoff sim benches/plots/juramp_plots.toml lfp
+--corner tt,ss_cold,ff_hot`, A1 extracted, rest schematic). Scratch copies at ff_hot read +51 mV
+for 2.5 mV at 10 Hz (out 0.14 V) and +4.7 mV, still moving, for 1 mV at 10 Hz. The dc_walk row
+drives 0.3 V at 1 kHz, where the pseudo-resistor's wider b-side gate makes the two sides'
+rectified currents cancel (1.6 mV at ff_hot). That cancellation does not hold at 100 Hz and
+below. The cause is not isolated: the pseudo-resistors are the likely one, since linear
+resistors in their place took THD at ff_hot from 1.33 % to 0.09 % (above). No fix was tried in
+this issue. It is listed in signoff/pending and in the datasheet's application notes.
+
+**Supply step.** The supply_step bench (50 mV in 1 us, recording) moved out by 2.0 / 2.0 / 3.1 mV
+at its peak, 0.8 / 2.0 / -1.4 mV 2 ms later, and 2.7 / 3.5 / 2.5 mV on the step back (tt /
+ss_cold / ff_hot, `signoff sim benches/plots/juramp_plots.toml supply_step`).
