@@ -20,6 +20,8 @@ vfsc fs_c_d 0 pwl(0 0 100u 0 100.01u {vdd})
 rfsc fs_c_d fs_c 1k
 vfsm fs_m_d 0 pwl(0 0 100u 0 100.01u {vdd})
 rfsm fs_m_d fs_m 1k
+vhpo hp_on_d 0 0
+rhpo hp_on_d hp_on 1k
 .tran 0.2u 300u
 .meas tran idd_avg avg i(vsup) from=20u to=100u
 .meas tran ivdd_pd avg i(vsup) from=150u to=300u

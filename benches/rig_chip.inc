@@ -7,4 +7,4 @@ rspread tissue el_i 5k
 cel el_i el 78.5p
 cload out 0 2p
 iref ibias 0 0.5u
-xdut vdd 0 vref_dut ibias el out en park fs_r fs_c fs_m juramp_channel
+xdut vdd 0 vref_dut ibias el out en park fs_r fs_c fs_m hp_on juramp_channel

@@ -12,7 +12,7 @@ rspread tissue el_i 5k
 cel el_i el 78.5p
 cload out sub 2p
 iref ibias sub 0.5u
-xdut vdd sub vref_dut ibias el out en park fs_r fs_c fs_m juramp_channel
+xdut vdd sub vref_dut ibias el out en park fs_r fs_c fs_m hp_on juramp_channel
 * control pins at the sequencer's RECORD levels through 1 kohm, as ctl_record.inc, from vss
 ven en_d sub {vdd}
 ren en_d en 1k
@@ -24,4 +24,6 @@ vfsc fs_c_d sub 0
 rfsc fs_c_d fs_c 1k
 vfsm fs_m_d sub 0
 rfsm fs_m_d fs_m 1k
+vhpo hp_on_d sub 0
+rhpo hp_on_d hp_on 1k
 

@@ -25,3 +25,6 @@ rfsr fs_r_o fs_r 1k
 rfsc fs_c_o fs_c 1k
 rfsm fs_m_o fs_m 1k
 cready ready 0 10f
+* mode switch held in wide mode until the sequencer drives it
+vhpo hp_on_o 0 0
+rhpo hp_on_o hp_on 1k

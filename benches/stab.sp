@@ -19,6 +19,8 @@ vfsc fs_c_d 0 {vdd}
 rfsc fs_c_d fs_c 1k
 vfsm fs_m_d 0 {vdd}
 rfsm fs_m_d fs_m 1k
+vhpo hp_on_d 0 0
+rhpo hp_on_d hp_on 1k
 .control
 set wr_singlescale
 set wr_vecnames

@@ -46,7 +46,7 @@ T_STEP = 400e-6    # tissue step, after the wake-up window
 T_END = 480e-6
 STEP = 100e-6
 OP_BAND = 20e-3   # out in the SOFT and RELEASE operating points may sit this far from V_DC
-RIG_NODES = {"el", "el_i", "out", "vref", "vref_dut", "ibias", "en", "park", "fs_r", "fs_c", "fs_m"}
+RIG_NODES = {"el", "el_i", "out", "vref", "vref_dut", "ibias", "en", "park", "fs_r", "fs_c", "fs_m", "hp_on"}
 
 ROOT = Path.cwd()
 def deck(title, body, rig="rig.inc"):

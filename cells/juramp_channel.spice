@@ -1,6 +1,6 @@
 * juramp_channel: one recording channel, the top that the benches include
 
-.subckt juramp_channel vdd vss vref ibias el out en park fs_r fs_c fs_m
+.subckt juramp_channel vdd vss vref ibias el out en park fs_r fs_c fs_m hp_on
 
 * bias and amplifiers
 xbias vdd vss ibias en vbp vcn enb juramp_bias
