@@ -1,0 +1,134 @@
+* juramp_hp: the spike mode's element R_hp, out to the summing node s while hp_on is high
+
+* p-well to deep n-well, the kit's pw2dn junction without its series resistance, which in ngspice
+* stalls the operating point at these currents
+.model pwell_diode d level=3 tlevc=1 area=1e12
++ cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758 cjsw={3.743e-10*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357
++ php=0.5348 cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
++ js=1.4693e-17 jsw=7.41e-18 n=1.0791 rs=0 ik={2.08e-9/1e-12} bv=16.38 ibv=0.00106
++ eg=1.17 xti=3.0 tref=30 gap1=0.000473 gap2=1110
+
+* one section of the chain
+* two lvt pmos back to back in one well on their middle node m, both gates held v_b below m by a
+* follower, so each section conducts as i_f tanh(v / 2 U_T) whatever its level; sixteen sections
+* keep each one within 19 mV at 0.3 V across the chain, where tanh is 5 % short at 0 C
+.subckt juramp_hp_section a b vdd vss line
+xma a g m m sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmb b g m m sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* follower, body on its source in an isolated p-well: v_gs then stays v_b at any level of m,
+* where a body on vss would move it by a third of m's swing
+xmf vdd m g g sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms g line vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* n-well of the pair and the follower's p-well
+xdw vss m sky130_fd_pr__model__parasitic__diode_ps2nw area=6 perim=10
+dp g vdd pwell_diode area=6 pj=10
+cw_m m vss 1f
+cw_g g vss 1f
+.ends juramp_hp_section
+
+.subckt juramp_hp vdd vss vbp hp_on out s vref
+
+* hp_on inverter
+xmi1 hp_on_b hp_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmi2 hp_on_b hp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* chain, out to c
+x1 out n1 vdd vss line juramp_hp_section
+x2 n1 n2 vdd vss line juramp_hp_section
+x3 n2 n3 vdd vss line juramp_hp_section
+x4 n3 n4 vdd vss line juramp_hp_section
+x5 n4 n5 vdd vss line juramp_hp_section
+x6 n5 n6 vdd vss line juramp_hp_section
+x7 n6 n7 vdd vss line juramp_hp_section
+x8 n7 n8 vdd vss line juramp_hp_section
+x9 n8 n9 vdd vss line juramp_hp_section
+x10 n9 n10 vdd vss line juramp_hp_section
+x11 n10 n11 vdd vss line juramp_hp_section
+x12 n11 n12 vdd vss line juramp_hp_section
+x13 n12 n13 vdd vss line juramp_hp_section
+x14 n13 n14 vdd vss line juramp_hp_section
+x15 n14 n15 vdd vss line juramp_hp_section
+x16 n15 c vdd vss line juramp_hp_section
+
+* replica
+* four of the sections' pmos from vref, gated by a copy of their follower, must carry i_ref; when
+* they carry more, rd rises and xre steals more of i_0 from the followers' line, which lowers v_b.
+* the sections then conduct i_f = i_ref / 4 each, and r_hp = 16 x 2 U_T / i_f tracks U_T / i_ref.
+* rd sits a v_gs above vss, so the replica stays saturated where v_b is only 60 mV (ff_hot)
+xr1 rd gr vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr2 rd gr vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr3 rd gr vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr4 rd gr vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf vdd vref gr gr sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrs gr line vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+dr gr vdd pwell_diode area=6 pj=10
+* line: i_0 less what xre takes
+xrb line vbp ip vdd sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xre line rd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrl line line vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* i_ref
+* ten bias-line units in series carry 1/10 of its 0.5 uA; twelve units to ten in series divide that
+* by 120, 0.42 nA. units of one size keep the ratios exact in weak inversion at every corner.
+* the switch opens it in wide mode, and vbp at vdd in power-down, so the sections carry nothing
+xmsw ip hp_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp1 p1 vbp ip vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp2 p2 vbp p1 vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp3 p3 vbp p2 vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp4 p4 vbp p3 vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp5 p5 vbp p4 vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp6 p6 vbp p5 vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp7 p7 vbp p6 vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp8 p8 vbp p7 vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp9 p9 vbp p8 vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp10 id vbp p9 vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd1 id id vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd2 id id vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd3 id id vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd4 id id vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd5 id id vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd6 id id vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd7 id id vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd8 id id vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd9 id id vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd10 id id vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd11 id id vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd12 id id vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc1 rd id c1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc2 c1 id c2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc3 c2 id c3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc4 c3 id c4 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc5 c4 id c5 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc6 c5 id c6 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc7 c6 id c7 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc8 c7 id c8 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc9 c8 id c9 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc10 c9 id vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* lead across the chain
+* each section's nodes carry several fF to the substrate, so the chain is an rc line whose current
+* lags by about omega r_hp c_total / 6, which peaked the gain near 1 kHz and cut f_high to 6.8 kHz
+* at ff_hot. 34 fF from out to n12 returns that lead below a few kHz; tapped three quarters down,
+* the rest of the line filters it above, where a tap at c left a 1.2 dB shelf
+xcc out n12 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* t-switch, c to s
+* the s-side device's well on the middle node t, and t held at vref while off, so every junction
+* on s sits at zero bias in wide mode
+xmt1 c hp_on_b t vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmt2 t hp_on_b s t sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmt3 t hp_on_b vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdt vss t sky130_fd_pr__model__parasitic__diode_ps2nw area=7.5 perim=11
+
+* deep n-well of the followers to the substrate
+xdn vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80
+
+* estimated wire loads
+cw_c c vss 2f
+cw_t t vss 2f
+cw_gr gr vss 3f
+cw_rd rd vss 2f
+cw_line line vss 10f
+cw_id id vss 1f
+cw_hb hp_on_b vss 3f
+.ends juramp_hp
