@@ -4,6 +4,7 @@
 * fA injected into S and into X (datasheet figures; the kit's MOS models have no gate leakage).
 .include ../cells/juramp_channel.spice
 
+.param hp=0
 .include rig_vref.inc
 vsig tissue vref dc 0
 

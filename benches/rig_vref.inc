@@ -13,7 +13,8 @@ cel el_i el 78.5p
 cload out sub 2p
 iref ibias sub 0.5u
 xdut vdd sub vref_dut ibias el out en park fs_r fs_c fs_m hp_on juramp_channel
-* control pins at the sequencer's RECORD levels through 1 kohm, as ctl_record.inc, from vss
+* control pins at the sequencer's RECORD levels through 1 kohm, as ctl_record.inc, from vss; the deck
+* sets .param hp, the mode (0 wide, 1 spike)
 ven en_d sub {vdd}
 ren en_d en 1k
 vpark park_d sub 0
@@ -24,6 +25,6 @@ vfsc fs_c_d sub 0
 rfsc fs_c_d fs_c 1k
 vfsm fs_m_d sub 0
 rfsm fs_m_d fs_m 1k
-vhpo hp_on_d sub 0
+vhpo hp_on_d sub {vdd*hp}
 rhpo hp_on_d hp_on 1k
 

@@ -53,7 +53,7 @@ def deck(title, body, rig="rig.inc"):
     return "\n".join([f"* {title}", f'.include "{os.environ["SIGNOFF_HEADER"]}"',
                       f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
                       f".include {ROOT}/cells/juramp_channel.spice",
-                      f".include {ROOT}/benches/{rig}", body, ".end", ""])
+                      ".param hp=0", f".include {ROOT}/benches/{rig}", body, ".end", ""])
 
 
 def initial_state(log):
