@@ -9,19 +9,19 @@
 + eg=1.17 xti=3.0 tref=30 gap1=0.000473 gap2=1110
 
 * one section of the chain
-* two lvt pmos back to back in one well on their middle node m, both gates held v_b below m by a
-* follower, so each section conducts as i_f tanh(v / 2 U_T) whatever its level; sixteen sections
-* keep each one within 19 mV at 0.3 V across the chain, where tanh is 5 % short at 0 C
+* two lvt nmos back to back in one isolated p-well on their middle node m, both gates held v_b above
+* m by a pmos follower, so each section conducts as i_f tanh(v / 2 U_T) whatever its level;
+* sixteen sections keep each one within 19 mV at 0.3 V across the chain, where tanh is 5 % short
+* at 0 C. the follower is a pmos so that its threshold moves with the pair's across the corners
+* and its current, which sets how fast and how quietly it follows, stays near a nanoampere
 .subckt juramp_hp_section a b vdd vss line
-xma a g m m sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmb b g m m sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* follower, body on its source in an isolated p-well: v_gs then stays v_b at any level of m,
-* where a body on vss would move it by a third of m's swing
-xmf1 vdd m g g sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xms1 g line vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* n-well of the pair and the follower's p-well
-xdw vss m sky130_fd_pr__model__parasitic__diode_ps2nw area=6 perim=10
-dp g vdd pwell_diode area=6 pj=10
+xma a g m m sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmb b g m m sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmf vss m g g sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms g line vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the pair's p-well in the deep n-well, the follower's n-well
+dp m vdd pwell_diode area=6 pj=10
+xdw vss g sky130_fd_pr__model__parasitic__diode_ps2nw area=6 perim=10
 cw_m m vss 1f
 cw_g g vss 1f
 .ends juramp_hp_section
@@ -51,39 +51,41 @@ x15 n14 n15 vdd vss line juramp_hp_section
 x16 n15 c vdd vss line juramp_hp_section
 
 * replica
-* four of the sections' pmos from vref, gated by a copy of their follower, must carry i_ref; when
-* they carry more, rd rises and xre steals more of i_0 from the followers' line, which lowers v_b.
-* the sections then conduct i_f = i_ref / 4 each, and r_hp = 16 x 2 U_T / i_f tracks U_T / i_ref.
-* rd sits a v_gs above vss, so the replica stays saturated where v_b is only 60 mV (ff_hot)
-xr1 rd gr vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xr2 rd gr vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xr3 rd gr vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xr4 rd gr vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrf1 vdd vref gr gr sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrf2 vdd vref gr gr sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrf3 vdd vref gr gr sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrf4 vdd vref gr gr sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrf5 vdd vref gr gr sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrf6 vdd vref gr gr sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrf7 vdd vref gr gr sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrf8 vdd vref gr gr sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrf9 vdd vref gr gr sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrf10 vdd vref gr gr sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrs1 gr line vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrs2 gr line vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrs3 gr line vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrs4 gr line vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrs5 gr line vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrs6 gr line vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrs7 gr line vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrs8 gr line vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrs9 gr line vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrs10 gr line vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-dr gr vdd pwell_diode area=6 pj=10
-* line: i_0 less what xre takes
-xrb line vbp ip vdd sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xre line rd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrl line line vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* four of the sections' nmos from vref, gated by a copy of their follower, must draw i_ref. when
+* they draw more, the line rises, the followers' sources give less and v_b falls, so the sections
+* conduct i_f = i_ref / 4 each and r_hp = 16 x 2 U_T / i_f tracks U_T / i_ref. their drain sits a
+* pmos v_sg below vdd, well above vref, so they stay saturated where v_b is small
+xr1 rd gr vref vref sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr2 rd gr vref vref sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr3 rd gr vref vref sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr4 rd gr vref vref sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+dr vref vdd pwell_diode area=12 pj=16
+* follower copy, ten units against its noise
+xrf1 vss vref gr gr sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf2 vss vref gr gr sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf3 vss vref gr gr sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf4 vss vref gr gr sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf5 vss vref gr gr sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf6 vss vref gr gr sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf7 vss vref gr gr sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf8 vss vref gr gr sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf9 vss vref gr gr sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf10 vss vref gr gr sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs1 gr line vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs2 gr line vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs3 gr line vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs4 gr line vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs5 gr line vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs6 gr line vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs7 gr line vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs8 gr line vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs9 gr line vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs10 gr line vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdr vss gr sky130_fd_pr__model__parasitic__diode_ps2nw area=30 perim=30
+* the replica's current through a diode, copied into the line, which the i_ref stack pulls down:
+* the line integrates their difference, the loop's one slow node
+xrd rd rd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xre line rd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * i_ref
 * ten bias-line units in series carry 1/10 of its 0.5 uA; twelve units to ten in series divide that
@@ -112,7 +114,7 @@ xmd9 id id vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 
 xmd10 id id vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmd11 id id vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmd12 id id vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmc1 rd id c1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc1 line id c1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc2 c1 id c2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc3 c2 id c3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc4 c3 id c4 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -138,7 +140,7 @@ xmt2 t hp_on_b s t sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0
 xmt3 t hp_on_b vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdt vss t sky130_fd_pr__model__parasitic__diode_ps2nw area=7.5 perim=11
 
-* deep n-well of the followers to the substrate
+* deep n-well of the sections' p-wells to the substrate
 xdn vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80
 
 * estimated wire loads
