@@ -62,8 +62,16 @@ xmr3 g g vref vref sky130_fd_pr__pfet_01v8_lvt w=88 l=8 nf=88 ad=12.76 as=13.05 
 * replica current from the vbp line, turned round by an NMOS mirror; vbp parks at vdd in
 * power-down, so the replica then draws nothing
 xmr3p nd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=15 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xmr3d nd nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmr3m g nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr3d nd nd nr vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr3m g nd ns vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* replica switch
+* on with S3's gate drive (fs_m 1, OFF to SOFT), so that in RECORD the replica draws nothing from
+* vref. It cuts the mirror's output at its source and leaves the input running: a switch in the
+* input path swung xmr3p's drain across the supply and kicked the shared vbp line when fs_m fell.
+* the input's device, held on, keeps the copy 1:1
+xmr3s ns fs_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmr3e nr vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * isolated n-wells to the substrate, which BSIM4 leaves out
 * S1's and S2's middle nodes, and S3 with its replica on vref; areas are drawing estimates
@@ -81,4 +89,5 @@ cw_cb fs_c_b vss 3f
 cw_gm gm vss 2f
 cw_g g vss 3f
 cw_nd nd vss 2f
+cw_ns ns vss 2f
 .ends juramp_settle

@@ -378,7 +378,9 @@ diode-connected replica of 88 such fingers, whose source and well are also on vr
 carries about 0.19 uA copied from vbp (a 3/15 standard pfet, turned round by an NMOS mirror). Both
 sit in weak inversion, so R_m is set by U_T over the replica's current per finger and not by the
 threshold. In RECORD a pull-up holds the gate at vdd. A minimum lvt PMOS with its source and drain
-on x and its gate on fs_m turns on as S3 turns off and takes charge back from x. The kit's n-well
+on x and its gate on fs_m turns on as S3 turns off and takes charge back from x. The replica runs
+only while fs_m is high (OFF to SOFT): an NMOS switch on fs_m in the source of the mirror's output
+device cuts its current in RECORD, and a twin held on under the mirror's input keeps the copy 1:1. The kit's n-well
 diode (ps2nw) is drawn on S1's and S2's middle nodes and on S3's well, at estimated areas.
 
 The sequencer is OFF, BIAS (8 cycles), SETTLE (fs_count), RELEASE (4), SOFT (56), RECORD, with
@@ -498,6 +500,43 @@ residual of -1.73 mV at ss_cold (3.67 mV with the noise), 80 left -0.27 mV and 1
 (signoff sim wakeup at ss_cold). 80 is used. At ss_cold vbp is within 1 mV of its final value 5.3 us
 after en rises and vcn within 1 mV at 6.0 us (the wakeup transient with both lines saved), so
 BIAS = 8 leaves 2 us.
+
+**The replica loaded the reference while recording.** The replica's source and well sit on vref,
+so its 0.19 uA came from the reference in every state that biases it: 194.5 nA through the power
+bench's vref meter while recording at tt, 190.4 at ss_cold and 196.6 at ff_hot (design review T4), or 12 uA for a
+64-channel chip. Fix: the replica runs only while S3 can close. The switch sits in the source of
+the mirror's output device, so the mirror's input keeps drawing its 0.19 uA from vdd in RECORD
+and the junctions on x and s are unchanged. The first cut placed the switch between xmr3p and the
+mirror's input instead, which also saved that current, but xmr3p's drain then swung across the
+supply when fs_m fell and its gate-drain capacitance kicked the shared vbp line. out left V_DC by
++5.1 mV 10 us after S3 opened, and wakeup_us read 160.41 / 153.23 / 166.21 us at tt / ss_cold /
+ff_hot against 150.51 us (signoff sim wakeup). With the switch in the output's source they read
+150.51 us again. Figures of the final cell (signoff sim power, wakeup and stab at each corner, A1
+extracted, the rest schematic):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vref current while recording, ivref_record_na (nA) | 8.5e-5 | 6.9e-6 | 0.0035 |
+| the same with the replica always on (nA) | 194.5 | 190.4 | 196.6 |
+| idd_ua | 14.226 | 14.257 | 14.145 |
+| ipd_na | 4.14 | 3.60 | 4.93 |
+| ipd_vref_na | 4.10 | 3.58 | 3.34 |
+| ibias_pd_v (mV) | -0.41 | -0.45 | -0.39 |
+| wakeup_us | 150.51 | 150.51 | 150.51 |
+| wake-up residual (mV) | +0.36 | -0.29 | +0.19 |
+| wakeup_noise (mV) | 2.68 | 2.09 | 3.33 |
+| wakeup_gmin_shift_mv | -0.0095 | -0.331 | -0.0001 |
+| tau_m (us) | 9.91 | 11.33 | 8.85 |
+| pm_soft (deg) | 63.45 | 66.67 | 59.95 |
+
+V_DC of the wakeup bench rose by 0.2 mV at each corner, the replica's current no longer dropping
+across the rig's 1 kohm reference resistance. The residual moved by +0.13, +0.10 and +0.18 mV
+against the same bench on the previous cell (0.23, -0.39 and 0.01 mV); the shift is well inside
+the noise row's margin and was not traced further. The replica still draws its current through
+each wake, so a wake takes about 195 nA from vref for about 150 us, from BIAS to the end of SOFT,
+and the bench's vref steps up by 0.2 mV when fs_m falls. In the ten fixed-seed tt samples of
+wakeup_mismatch (`--samples 10`) wakeup_us is 150.51 us in every sample, wakeup_noise 2.59 to
+2.72 mV and tau_m 9.28 to 11.30 us.
 
 ## Second cut: layout of the main amplifier (issue 6)
 
