@@ -369,6 +369,56 @@ On the reference-grounded rig vntol bounds out, S and X: on three other ss_cold 
 read the offset, drop, gmin shift and shifts per fA within 0.2 uV of reltol = 1e-4. Fix: the bench
 runs at reltol = 1e-3; all 90 samples at tt, ss_cold and ff_hot converge.
 
+**Wide mode rectifies a low-frequency tone into out's level.** The tones_wide bench prints out's
+mean shift under a 1 mV, 50 Hz and a 2.5 mV, 100 Hz tissue tone in wide mode, recording (design
+review T1 and R22). In steady state the servo holds R_eq's mean current at zero, so out's mean
+settles where R_eq, swung by out's tone against the quiet summing node, carries no mean current.
+Nothing but R_f carries DC into x, so x's mean settles where R_f carries none. The bench finds both
+offsets on the element alone, with b driven by out's swing at the amplitude of the channel's .ac
+gain, a held by a DC source at s's or x's level above the substrate, and the well free. Newton's
+method, with a twin instance 0.5 mV higher for the slope, runs until a step is under 5 uV and the
+mean current over the last 0.2 s of a 1.2 s run matches that of an earlier window. Each run starts
+the wells where the last one ended, since at ss_cold a well takes seconds to charge to the
+swing's peaks. Where the servo settles within a run (f_low above 20 Hz, which is ff_hot) the
+figure comes from the channel instead: 0.16 s at 5 us from the recording state, out's mean over
+the last 40 ms against the recording state's level, and the element run again at that run's own
+swing as a check of the method. The figures (signoff sim tones_wide at each corner, A1 extracted,
+the rest schematic):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| out's amplitude, 1 mV at 50 Hz, .ac (V) | 0.108 | 0.096 | 0.100 |
+| out's amplitude, 2.5 mV at 100 Hz, .ac (V) | 0.269 | 0.241 | 0.287 |
+| out's mean shift at 50 Hz, wide_shift_50hz_mv | -3.44 | -4.45 | +34.53 |
+| out's mean shift at 100 Hz, wide_shift_100hz_mv | -17.6 | -20.0 | +86.34 |
+| the element at the .ac swing, 50 / 100 Hz (mV) | | | +30.59 / +87.25 |
+| the element at the channel run's swing, 50 / 100 Hz (mV) | | | +34.56 / +86.73 |
+| element's rest offset, against leak_drop (mV) | 0.179 | 0.422 | 0.756 |
+
+At ff_hot the element at the channel run's swing (0.1077 and 0.2889 V) lands 0.03 mV and 0.4 mV
+from the channel. At the .ac swing it reads 3.9 mV low at 50 Hz, where the channel's swing is 7 %
+above the .ac one so close to f_low (33 Hz); the ff_hot row therefore takes the channel's figure. At
+tt and ss_cold f_low is 0.26 Hz and 6 mHz, so the .ac swing is the mid-band one. The two elements
+are the same cell under the same swing, so x's mean stays within 0.1 mV of rest by the element's
+figures, and within 0.22 and 0.56 mV in the ff_hot channel runs. The 100 Hz figure at tt replaces
+the -3.3 mV of the datasheet's lfp run, which after 0.3 s was still falling.
+
+**ngspice's meas avg read the rectified current with the wrong sign.** The element's capacitive
+current is about a thousand times its rectified one, and meas avg stops at the last time point
+before its window's end. Over 20 ms of a 50 Hz swing at ss_cold it read +5.7e-17 A where the mean
+with both ends interpolated is -2.0e-17 A. Fix: the bench writes the currents and
+benches/measure/tones.py takes each window's mean with its ends interpolated.
+
+**At reltol 1e-3 the well's charge balance moved with the time step.** At ss_cold, 50 Hz, the
+mean current read -2.18, -2.38 and -2.50e-17 A and the well 19.1, 20.3 and 20.9 mV at a 20, 10 and
+5 us step (8 s runs). At reltol 1e-5 it read -2.585e-17 A at 10 and 20 us alike, and at 1e-4
+-2.56e-17 A. reltol 1e-5 stopped on a too small time step at ff_hot. Fix: reltol 1e-4.
+
+**The settle test at 10 uV never passed at ss_cold.** Once the offsets had stopped moving, the
+100 Hz instance's mean current still differed between two windows by the equivalent of 25 uV from
+run to run, the floor of the simulation at reltol 1e-4. The search ran out of its 30 runs. Fix:
+the test passes at 0.1 mV, and ss_cold then takes nine runs.
+
 ## Second cut: the settle network and the sequencer (issue 6)
 
 The SOFT state and its switch S3 join the wake-up.
