@@ -369,6 +369,56 @@ On the reference-grounded rig vntol bounds out, S and X: on three other ss_cold 
 read the offset, drop, gmin shift and shifts per fA within 0.2 uV of reltol = 1e-4. Fix: the bench
 runs at reltol = 1e-3; all 90 samples at tt, ss_cold and ff_hot converge.
 
+**Wide mode rectifies a low-frequency tone into out's level.** The tones_wide bench prints out's
+mean shift under a 1 mV, 50 Hz and a 2.5 mV, 100 Hz tissue tone in wide mode, recording (design
+review T1 and R22). In steady state the servo holds R_eq's mean current at zero, so out's mean
+settles where R_eq, swung by out's tone against the quiet summing node, carries no mean current.
+Nothing but R_f carries DC into x, so x's mean settles where R_f carries none. The bench finds both
+offsets on the element alone, with b driven by out's swing at the amplitude of the channel's .ac
+gain, a held by a DC source at s's or x's level above the substrate, and the well free. Newton's
+method, with a twin instance 0.5 mV higher for the slope, runs until a step is under 5 uV and the
+mean current over the last 0.2 s of a 1.2 s run matches that of an earlier window. Each run starts
+the wells where the last one ended, since at ss_cold a well takes seconds to charge to the
+swing's peaks. Where the servo settles within a run (f_low above 20 Hz, which is ff_hot) the
+figure comes from the channel instead: 0.16 s at 5 us from the recording state, out's mean over
+the last 40 ms against the recording state's level, and the element run again at that run's own
+swing as a check of the method. The figures (signoff sim tones_wide at each corner, A1 extracted,
+the rest schematic):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| out's amplitude, 1 mV at 50 Hz, .ac (V) | 0.108 | 0.096 | 0.100 |
+| out's amplitude, 2.5 mV at 100 Hz, .ac (V) | 0.269 | 0.241 | 0.287 |
+| out's mean shift at 50 Hz, wide_shift_50hz_mv | -3.44 | -4.45 | +34.53 |
+| out's mean shift at 100 Hz, wide_shift_100hz_mv | -17.6 | -20.0 | +86.34 |
+| the element at the .ac swing, 50 / 100 Hz (mV) | | | +30.59 / +87.25 |
+| the element at the channel run's swing, 50 / 100 Hz (mV) | | | +34.56 / +86.73 |
+| element's rest offset, against leak_drop (mV) | 0.179 | 0.422 | 0.756 |
+
+At ff_hot the element at the channel run's swing (0.1077 and 0.2889 V) lands 0.03 mV and 0.4 mV
+from the channel. At the .ac swing it reads 3.9 mV low at 50 Hz, where the channel's swing is 7 %
+above the .ac one so close to f_low (33 Hz); the ff_hot row therefore takes the channel's figure. At
+tt and ss_cold f_low is 0.26 Hz and 6 mHz, so the .ac swing is the mid-band one. The two elements
+are the same cell under the same swing, so x's mean stays within 0.1 mV of rest by the element's
+figures, and within 0.22 and 0.56 mV in the ff_hot channel runs. The 100 Hz figure at tt replaces
+the -3.3 mV of the datasheet's lfp run, which after 0.3 s was still falling.
+
+**ngspice's meas avg read the rectified current with the wrong sign.** The element's capacitive
+current is about a thousand times its rectified one, and meas avg stops at the last time point
+before its window's end. Over 20 ms of a 50 Hz swing at ss_cold it read +5.7e-17 A where the mean
+with both ends interpolated is -2.0e-17 A. Fix: the bench writes the currents and
+benches/measure/tones.py takes each window's mean with its ends interpolated.
+
+**At reltol 1e-3 the well's charge balance moved with the time step.** At ss_cold, 50 Hz, the
+mean current read -2.18, -2.38 and -2.50e-17 A and the well 19.1, 20.3 and 20.9 mV at a 20, 10 and
+5 us step (8 s runs). At reltol 1e-5 it read -2.585e-17 A at 10 and 20 us alike, and at 1e-4
+-2.56e-17 A. reltol 1e-5 stopped on a too small time step at ff_hot. Fix: reltol 1e-4.
+
+**The settle test at 10 uV never passed at ss_cold.** Once the offsets had stopped moving, the
+100 Hz instance's mean current still differed between two windows by the equivalent of 25 uV from
+run to run, the floor of the simulation at reltol 1e-4. The search ran out of its 30 runs. Fix:
+the test passes at 0.1 mV, and ss_cold then takes nine runs.
+
 ## Second cut: the settle network and the sequencer (issue 6)
 
 The SOFT state and its switch S3 join the wake-up.
@@ -378,7 +428,9 @@ diode-connected replica of 88 such fingers, whose source and well are also on vr
 carries about 0.19 uA copied from vbp (a 3/15 standard pfet, turned round by an NMOS mirror). Both
 sit in weak inversion, so R_m is set by U_T over the replica's current per finger and not by the
 threshold. In RECORD a pull-up holds the gate at vdd. A minimum lvt PMOS with its source and drain
-on x and its gate on fs_m turns on as S3 turns off and takes charge back from x. The kit's n-well
+on x and its gate on fs_m turns on as S3 turns off and takes charge back from x. The replica runs
+only while fs_m is high (OFF to SOFT): an NMOS switch on fs_m in the source of the mirror's output
+device cuts its current in RECORD, and a twin held on under the mirror's input keeps the copy 1:1. The kit's n-well
 diode (ps2nw) is drawn on S1's and S2's middle nodes and on S3's well, at estimated areas.
 
 The sequencer is OFF, BIAS (8 cycles), SETTLE (fs_count), RELEASE (4), SOFT (56), RECORD, with
@@ -498,6 +550,43 @@ residual of -1.73 mV at ss_cold (3.67 mV with the noise), 80 left -0.27 mV and 1
 (signoff sim wakeup at ss_cold). 80 is used. At ss_cold vbp is within 1 mV of its final value 5.3 us
 after en rises and vcn within 1 mV at 6.0 us (the wakeup transient with both lines saved), so
 BIAS = 8 leaves 2 us.
+
+**The replica loaded the reference while recording.** The replica's source and well sit on vref,
+so its 0.19 uA came from the reference in every state that biases it: 194.5 nA through the power
+bench's vref meter while recording at tt, 190.4 at ss_cold and 196.6 at ff_hot (design review T4), or 12 uA for a
+64-channel chip. Fix: the replica runs only while S3 can close. The switch sits in the source of
+the mirror's output device, so the mirror's input keeps drawing its 0.19 uA from vdd in RECORD
+and the junctions on x and s are unchanged. The first cut placed the switch between xmr3p and the
+mirror's input instead, which also saved that current, but xmr3p's drain then swung across the
+supply when fs_m fell and its gate-drain capacitance kicked the shared vbp line. out left V_DC by
++5.1 mV 10 us after S3 opened, and wakeup_us read 160.41 / 153.23 / 166.21 us at tt / ss_cold /
+ff_hot against 150.51 us (signoff sim wakeup). With the switch in the output's source they read
+150.51 us again. Figures of the final cell (signoff sim power, wakeup and stab at each corner, A1
+extracted, the rest schematic):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vref current while recording, ivref_record_na (nA) | 8.5e-5 | 6.9e-6 | 0.0035 |
+| the same with the replica always on (nA) | 194.5 | 190.4 | 196.6 |
+| idd_ua | 14.226 | 14.257 | 14.145 |
+| ipd_na | 4.14 | 3.60 | 4.93 |
+| ipd_vref_na | 4.10 | 3.58 | 3.34 |
+| ibias_pd_v (mV) | -0.41 | -0.45 | -0.39 |
+| wakeup_us | 150.51 | 150.51 | 150.51 |
+| wake-up residual (mV) | +0.36 | -0.29 | +0.19 |
+| wakeup_noise (mV) | 2.68 | 2.09 | 3.33 |
+| wakeup_gmin_shift_mv | -0.0095 | -0.331 | -0.0001 |
+| tau_m (us) | 9.91 | 11.33 | 8.85 |
+| pm_soft (deg) | 63.45 | 66.67 | 59.95 |
+
+V_DC of the wakeup bench rose by 0.2 mV at each corner, the replica's current no longer dropping
+across the rig's 1 kohm reference resistance. The residual moved by +0.13, +0.10 and +0.18 mV
+against the same bench on the previous cell (0.23, -0.39 and 0.01 mV); the shift is well inside
+the noise row's margin and was not traced further. The replica still draws its current through
+each wake, so a wake takes about 195 nA from vref for about 150 us, from BIAS to the end of SOFT,
+and the bench's vref steps up by 0.2 mV when fs_m falls. In the ten fixed-seed tt samples of
+wakeup_mismatch (`--samples 10`) wakeup_us is 150.51 us in every sample, wakeup_noise 2.59 to
+2.72 mV and tau_m 9.28 to 11.30 us.
 
 ## Second cut: layout of the main amplifier (issue 6)
 
