@@ -7,6 +7,7 @@
 .include seq.inc
 vpd pd_s 0 pwl(0 {vdd} 60u {vdd} 60.005u 0)
 rpd pd_s pd 1k
+vhp hp_s 0 0
 * spikes start at 0.4, 1.4 and 2.4 ms, after the 150 us wake-up (done near 210 us)
 vsig tissue vref pwl(0 0 0.4m 0 0.55m -100u 0.8m 50u 1.2m 0
 + 1.4m 0 1.55m -100u 1.8m 50u 2.2m 0

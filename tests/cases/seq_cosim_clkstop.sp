@@ -4,7 +4,9 @@
 * The channel wakes up and records; the clock stops (low) at 160 us; pd
 * rises at 170 us and must force every output OFF with no clock edge; pd
 * falls again at 185 us and, leaving OFF being synchronous, nothing may
-* move. Prints seq_clkstop_failures = N (0 is a pass).
+* move. hp is held high, so the channel records in spike mode and hp_on
+* holds it through the power-down. Prints seq_clkstop_failures = N (0 is
+* a pass).
 
 .model seq d_cosim simulation="build/seq/juramp_seq_cosim.so"
 
@@ -22,15 +24,15 @@ vhi    hi 0 1.8
 vlo    lo 0 0
 
 .model a2d adc_bridge(in_low=0.9 in_high=0.9)
-ain    [clk rst_n pd] [clk_d rst_d pd_d] a2d
+ain    [clk rst_n pd hi] [clk_d rst_d pd_d hp_d] a2d
 afs    [lo lo hi hi hi hi lo lo] [fs7 fs6 fs5 fs4 fs3 fs2 fs1 fs0] a2d
 
 * First node of each d_cosim vector is its MSB.
-aseq   [clk_d rst_d pd_d fs7 fs6 fs5 fs4 fs3 fs2 fs1 fs0]
-+      [en_d park_d fsr_d fsc_d fsm_d rdy_d] seq
+aseq   [clk_d rst_d pd_d hp_d fs7 fs6 fs5 fs4 fs3 fs2 fs1 fs0]
++      [en_d park_d fsr_d fsc_d fsm_d hpon_d rdy_d] seq
 
 .model d2a dac_bridge(out_low=0 out_high=1.8 t_rise=5n t_fall=5n)
-aout   [en_d park_d fsr_d fsc_d fsm_d rdy_d] [en park fs_r fs_c fs_m ready] d2a
+aout   [en_d park_d fsr_d fsc_d fsm_d hpon_d rdy_d] [en park fs_r fs_c fs_m hp_on ready] d2a
 
 .control
 tran 10n 200u
@@ -54,12 +56,14 @@ meas tran t_rdy_fall  when v(ready)=0.9 fall=last
 * RECORD just before pd rises, OFF after the clock-less pd pulse.
 meas tran en_169u    find v(en)    at=169u
 meas tran rdy_169u   find v(ready) at=169u
+meas tran hpon_169u  find v(hp_on) at=169u
 meas tran en_end     find v(en)    at=199u
 meas tran park_end   find v(park)  at=199u
 meas tran fsr_end    find v(fs_r)  at=199u
 meas tran fsc_end    find v(fs_c)  at=199u
 meas tran fsm_end    find v(fs_m)  at=199u
 meas tran rdy_end    find v(ready) at=199u
+meas tran hpon_end   find v(hp_on) at=199u
 
 let us = 1e-6
 let seq_clk_last_rise_us = t_clk_last / us
@@ -114,7 +118,7 @@ if t_clk_last > 160u
   let fails = fails + 1
 end
 * It was recording when pd came.
-if en_169u < 1.7 | rdy_169u < 1.7
+if en_169u < 1.7 | rdy_169u < 1.7 | hpon_169u < 1.7
   let fails = fails + 1
 end
 * Every output OFF within 100 ns of pd, without a clock edge.
@@ -123,6 +127,10 @@ if seq_pd_off_all_ns < 0 | seq_pd_off_all_ns > 100
 end
 * Still OFF after pd fell again with no clock.
 if en_end > 0.1 | park_end < 1.7 | fsr_end < 1.7 | fsc_end < 1.7 | fsm_end < 1.7 | rdy_end > 0.1
+  let fails = fails + 1
+end
+* pd holds the mode
+if hpon_end < 1.7
   let fails = fails + 1
 end
 if seq_fsr_over_fsc_max > 0.9 | seq_fsc_over_fsm_max > 0.9
