@@ -552,7 +552,7 @@ from time 0 with its clock running, and one each cleared by rst_n and by pd befo
 edge, then every half cycle for 200 cycles after the release.
 
 `signoff sim signoff/juramp.toml seq --corner tt` (model at c338e6a, its tt defaults from the
-block run): failures = 0 over 740 checks, unknowns = 0 over 7218. The model's out as ready rose
+block run): failures = 0 over 6747 checks, unknowns = 0 over 8421, with the mode pin's cases below. The model's out as ready rose
 was within 0.0004 mV of its DC level on the wakes with fs_count 80 and 255, and within 0.66 mV
 5 us later, once the model's frozen-noise draw had landed (a copy of the bench that printed the
 errors). With fs_count 0 and 1 the offset copy was 10.6 mV short of its DC level, so that copy is
@@ -569,8 +569,10 @@ unknowns.
 
 **The planted fault.** tests/faults/ready_early.patch decodes ready from the next state, so it
 rises in the last cycle of SOFT. On a patched copy, `signoff sim signoff/juramp.toml seq --corner
-tt` printed failures = 61 (20 wakes, each flagged as ready rising before RECORD, as an unknown code
-and as an out-of-order step, plus the unknown code at time 0) and unknowns = 0.
+tt` printed failures = 208 and unknowns = 0. Each of the 57 rises of ready was flagged as ready
+rising before RECORD, as an unknown code and as an out-of-order step. The re-runs added ready
+falling a cycle early and RECORD with ready low lasting two cycles, and the unknown code at time
+0 added one.
 tests/test_seq_bench.py repeats this on a copy. The whole `signoff run signoff/juramp.toml` later
 caught it as well (faults: 3 of 3 passed).
 
@@ -605,14 +607,17 @@ flow/constraint.sdc sets these constraints:
 |---|---|---|
 | clk | 1000 ns, uncertainty 1.0 ns setup and 0.1 ns hold | the channel's 1 MHz clock |
 | fs_count[7:0] | input delay 0 to 200 ns | a register of the chip in the same clock domain |
-| en, park, fs_r, fs_c, fs_m, ready | output delay 0 to 200 ns, 10 fF | the settle network's switch inverters and wire |
+| en, park, fs_r, fs_c, fs_m, hp_on, ready | output delay 0 to 200 ns, 10 fF | the settle network's switch inverters and wire |
 | pd, rst_n | set_max_delay 20 ns without clock latency, no hold or removal check | asynchronous clear (below) |
+| hp | set_max_delay 20 ns without clock latency, no hold check | asynchronous, into a two-flop synchroniser |
 | every input | driven by sky130_fd_sc_hd__buf_2 | on-chip logic |
 
 Cells and nets carry a 5 % derate (set_timing_derate -early 0.95, -late 1.05) in the flow and in
-the figures' session. pd and rst_n clear every flop through one AND gate. Their release can fall
-at any phase of the clock, because in OFF every flop's next value equals its reset value, and the
-only flop that then loads a 1 (run_sync[0]) is retimed by run_sync[1]. They therefore keep only a
+the figures' session. pd and rst_n clear the sequencing flops through one AND gate, and rst_n
+alone clears the mode's synchroniser and hp_on. Their release can fall at any phase of the clock,
+because in OFF every flop's next value equals its reset value for the first edge, and the only
+flops that then load a 1 (run_sync[0] and hp_sync[0]) are retimed by the second flop of their
+synchroniser. They therefore keep only a
 bound on how late the clear reaches the last flop, which is what the setup figure checks.
 
 Figures (`make flow`, and `signoff sim signoff/juramp.toml flow`, which gave the same numbers):
@@ -620,12 +625,12 @@ Figures (`make flow`, and `signoff sim signoff/juramp.toml flow`, which gave the
 | figure | value | path |
 |---|---|---|
 | violations | 0 | routing 0, antenna 0, KLayout DRC 0 |
-| setup_slack_ns | 19.045 | slow: pd to count_q[0]'s set pin, against the 20 ns bound |
-| hold_slack_ns | 0.103 | fast: run_sync[0] to run_sync[1] |
+| setup_slack_ns | 18.723 | slow: rst_n to count_q[2]'s set pin, against the 20 ns bound |
+| hold_slack_ns | 0.105 | fast: run_sync[0] to run_sync[1] |
 
-The worst register path (fs_count[0] to count_q[1]) has 793 ns of setup slack at the slow corner.
-The routed block has 16 flops and 185 standard cells without fill (46 taps, 28 timing-repair
-buffers, 3 clock buffers) on a 60.9 um by 60.9 um die. A whole run takes about 3 minutes on two
+The worst register path (fs_count[0] to count_q[7]) has 793 ns of setup slack at the slow corner.
+The routed block has 20 flops and 235 standard cells without fill (52 taps, 33 timing-repair
+buffers, 3 clock buffers) on a 5124 um^2 die (71.6 um square). A whole run takes about 3 minutes on two
 cores. doc/seq_layout.png is drawn from build/flow by `layout/png.py seq`.
 
 **The hot slow Liberty was not the slow one.** The first flow repaired at ss_100C_1v60. Timing
@@ -646,6 +651,80 @@ flow's one OpenRCX extraction, not a minimum and a maximum RC. The port budgets 
 clock arrival that the sign-off's timing check of a digital block asks for are not used, because
 this configuration is of kind models and has no such check, so the SDC times the ports from the
 ideal clock edge, and the stock flow repairs after clock tree synthesis as it is.
+
+## Sequencer: the mode pin hp
+
+The user's mode pin hp is asynchronous and reaches the sequencer's logic through a two-flop
+synchroniser. The sequencer drives the channel's mode switch hp_on from a flop, like every other
+output, and changes it only where R_fs shorts the servo: in SETTLE, or in OFF, where park holds
+every node. A change of hp while recording drops ready and walks back to SETTLE one switch a
+cycle, in the reverse order of the wake: ready falls, then fs_m, fs_c and fs_r close. hp_on
+takes the new mode one cycle after fs_r closes, and SETTLE, RELEASE and SOFT then run as in a
+wake, so that neither mode's servo state nor the switch's charge reaches out at the other mode's
+time constant. The state code carries a seventh bit for the way back, so RECORD with ready low
+and the two steps that reuse SOFT's and RELEASE's switches are states of their own, and
+(fs_r = 1, fs_c = 0) stays unreachable.
+
+| hp changes in | what follows |
+|---|---|
+| OFF | hp_on follows on the third rising edge while the clock runs; with the clock stopped it holds |
+| BIAS | hp_on changes on SETTLE's first edge, and SETTLE then runs fs_count cycles |
+| SETTLE | hp_on changes on the third rising edge, and SETTLE restarts its fs_count cycles |
+| RELEASE | back to SETTLE (fs_r closes), then as in SETTLE |
+| SOFT | fs_c, then fs_r close, then as in SETTLE |
+| RECORD | ready falls, then fs_m, fs_c and fs_r close, then as in SETTLE |
+
+With hp changing between two clock edges in RECORD, ready falls on the third rising edge after
+the change (2 to 3 cycles later) and stays low for max(fs_count, 1) + 64 cycles: three steps back,
+one for the mode, SETTLE, RELEASE's 4 and SOFT's 56. ready therefore rises again
+max(fs_count, 1) + 66 to + 67 cycles after hp's change, 146 to 147 us with the benches'
+fs_count of 80. A change that returns before SETTLE still re-runs the wake, without the mode's
+cycle (max(fs_count, 1) + 63 cycles low). A change within SOFT's last two cycles reaches the
+logic after RECORD has begun, so ready is high for one cycle before the re-run. A pulse of hp
+that no rising edge samples has no effect.
+
+Reset alone clears the synchroniser and hp_on, to wide mode. pd leaves them running: hp_on keeps
+the spike-mode element in its mode through power-down (the element's bias is held there too,
+design review R20) and follows hp in OFF while the clock runs. After a reset the synchroniser
+holds 0 for one edge, so the release of rst_n cannot upset hp_on, whose next value in OFF is the
+synchroniser's output. A sequencer that has seen neither rst_n nor a clock edge has an undefined
+hp_on while parked. It takes hp in OFF within three edges of a running clock, or in SETTLE on its
+first wake.
+
+The bench (tb/juramp_seq_tb.sv) changes hp in every state, twice in quick succession, and back
+before the change takes effect, with pd and rst_n asserted during a re-run. Its monitor accepts
+the way back only in the stated order, one switch a cycle, and the mode's change only in OFF or
+SETTLE with the sequencing outputs unchanged. A check on every rising edge asserts that a pending
+change is answered on that edge in RECORD, SOFT, RELEASE and SETTLE and ignored elsewhere. The
+re-run's SETTLE is timed from the mode's change, and ready must rise with hp_on equal to the
+synchronised hp. The reset test drives hp and counts hp_on among the outputs. It does not
+judge hp_on of the sequencer cleared by pd alone until that sequencer's wake reaches SETTLE.
+`signoff sim signoff/juramp.toml seq` gave failures = 0 over 6747 checks and unknowns = 0 over
+8421. tests/cases/seq_cosim_smoke.sp runs a re-run through d_cosim and times each edge of it;
+with hp and pd swapped in the input vector, or hp_on and ready in the output vector, it counts
+11 failures.
+
+Changes to copies of the RTL were caught by the bench: hp_on changed in RECORD without a re-run
+(73 failures), hp_on changed in SOFT without the way back (15), the way back skipping SOFT's
+switch (36), SETTLE not restarting after the mode's change (27), hp_on not following hp in OFF
+(103), and a one-flop synchroniser (42).
+
+**A false pass and a false failure from the bench's own synchroniser.** The first bench compared
+hp_on at ready's rise with its copy of the synchronised hp 10 ps after the edge, when the copy
+already held the edge's new value. A change within SOFT's last two cycles then read as a failure
+although the logic had not yet seen it. Fix: the bench compares with the value that the edge
+sampled, and the case is kept as a bench case with its one-cycle ready.
+
+**hp_on stayed unknown in simulation.** In the reset test's sequencer cleared by pd alone, hp_on
+was still X two hundred cycles after the clock started. Its flop loaded in OFF only from
+synchroniser flops that had not yet seen hp, and in SETTLE an unknown comparison never took the
+branch that loads the mode. Fix: SETTLE loads hp_on from the synchronised hp on every edge, which
+is the same logic, since hp_on holds its value whenever the two agree.
+
+**The flow stopped on an unconstrained endpoint.** A false path from hp left the first
+synchroniser flop's D pin with no constraint, and check_setup's finding made flow/run.sh exit
+with no figure. Fix: hp keeps a 20 ns bound to its first flop and no hold check, like pd and
+rst_n.
 
 ## Model (issue 7)
 
