@@ -17,7 +17,8 @@
 #   make lint synth  the sequencer through Verilator's lint and Yosys' synthesis
 #   make flow      the sequencer through the kit's stock OpenROAD flow (build/flow), then its
 #                  routing and DRC violations and its slack at the slow and fast corners
-#   make model-record  10 s of spikes over a local field potential through the channel's model
+#   make model-record  10 s of spikes over a local field potential through the channel's model,
+#                  then 2 s of spikes over large low-frequency tones in spike mode
 #   make model-wake    50 power-down and wake-up cycles of the model, driven by the sequencer;
 #                  each wake must land within 5 mV (MODEL_PARAMS=folder of a model bench run
 #                  and FROZEN_RMS=volts take a corner's parameters for either, tt by default)
@@ -90,6 +91,10 @@ model-record:
 	iverilog $(MODEL_FLAGS) -o build/model/record.vvp model/juramp_record_tb.sv model/juramp_channel.sv
 	vvp -n build/model/record.vvp | tee build/model/record.log
 	grep -q '^model_record = pass' build/model/record.log
+	iverilog $(MODEL_FLAGS) -Pjuramp_record_tb.spike_mode=1 -Pjuramp_record_tb.duration=2.0 \
+	  -o build/model/record_spike.vvp model/juramp_record_tb.sv model/juramp_channel.sv
+	vvp -n build/model/record_spike.vvp | tee build/model/record_spike.log
+	grep -q '^model_record = pass' build/model/record_spike.log
 
 model-wake:
 	mkdir -p build/model

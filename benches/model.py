@@ -9,15 +9,20 @@ SIGNOFF_DIR. Three steps, sharing nothing with other benches:
           network and R_f at x, and of R_eq and S1 from out to s; R_eq and R_f, R_fs and R_m as
           small-signal resistances in the RECORD, SETTLE and SOFT states; A2's offset as a
           follower and the leakage into s; A1's output swing; the kit's MIM values for the
-          design's C_f unit (18.55 x 18.55 um) and C_I (nine 28.7 x 28.7 um units)
-  model   writes those as the model's parameters and runs model/juramp_tone_tb.sv in Icarus: a
-          1 kHz tone after one wake-up; the gain is the least-squares amplitude of out over that
-          of the tissue
+          design's C_f unit (18.55 x 18.55 um) and C_I (nine 28.7 x 28.7 um units); R_hp with
+          hp_on high, at rest and its coupling from out to s at 1 kHz
+  model   writes those as the model's parameters and runs model/juramp_tone_tb.sv in Icarus in
+          wide and in spike mode: a 1 kHz tone after one wake-up; the gain is the least-squares
+          amplitude of out over that of the tissue
   spice   the channel's own gain at 1 kHz, recording state, from the tissue source through the
-          electrode (benches/rig.inc)
+          electrode (benches/rig.inc), in wide mode; in spike mode also its lower -3 dB frequency,
+          as the ac_spike bench measures it
 
-Prints the model's parameters, model_gain_db, spice_gain_db and gain_err_db (their difference in
-magnitude). Exits non-zero, printing no gain_err_db, when a run fails or a figure is missing.
+Prints the model's parameters, then for wide mode model_gain_db, spice_gain_db and gain_err_db
+(their difference in magnitude), and for spike mode spike_gain_err_db and spike_f_low_err_pct (the
+model's lower -3 dB frequency from its two first-order sections against the channel's, in percent
+of the channel's). Exits non-zero, printing no error figure, when a run fails or a figure is
+missing.
 """
 import math
 import os
@@ -89,6 +94,29 @@ def gain_error_db(model_gain, spice_gain_db):
     return abs(20 * math.log10(model_gain) - spice_gain_db)
 
 
+def low_corner(f_low, f_high, f_ref):
+    """Frequency below f_ref at which a high-pass section at f_low and a low-pass at f_high give
+    3 dB less than at f_ref, as the ac benches measure f_low against the gain at 1 kHz."""
+    if not all(math.isfinite(f) and f > 0 for f in (f_low, f_high, f_ref)):
+        raise BenchError("low corner: the frequencies are not finite, positive figures")
+    if not f_low < f_ref < f_high:
+        raise BenchError(f"low corner: {f_ref:g} Hz does not lie between the corners {f_low:g} and {f_high:g} Hz")
+    ratio = f_ref ** 2 / (f_ref ** 2 + f_low ** 2) / (1 + f_ref ** 2 / f_high ** 2) * 10 ** (-3 / 10)
+    # squared magnitude x / (x + f_low^2) / (1 + x / f_high^2) = ratio, x = f^2: the smaller root
+    b = ratio * (f_low ** 2 + f_high ** 2) - f_high ** 2
+    c = ratio * f_low ** 2 * f_high ** 2
+    disc = b * b - 4 * ratio * c
+    if disc < 0 or b >= 0:
+        raise BenchError("low corner: the gain never falls 3 dB below that at the reference")
+    return math.sqrt(2 * c / (-b + math.sqrt(disc)))
+
+
+def relative_error_pct(model, spice):
+    if not (math.isfinite(model) and math.isfinite(spice) and spice > 0 and model > 0):
+        raise BenchError("relative error: the figures are not finite, positive numbers")
+    return abs(model - spice) / spice * 100
+
+
 def deck(title, body, rigs=()):
     lines = [f"* {title}", f'.include "{os.environ["SIGNOFF_HEADER"]}"',
              f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
@@ -151,6 +179,11 @@ xsettle vdd sub park fs_r fs_c fs_m po px ps pi 0 vbp juramp_settle
 xrf px po sub juramp_pseudores
 xreq ps po sub juramp_pseudores
 
+* R_hp in spike mode, out and s held at vref
+vho ho 0 dc 0 ac 0
+vhs hs 0 dc 0
+xhp vdd sub vbp vdd ho hs 0 juramp_hp
+
 .control
 option reltol=1e-4 abstol=1e-18 vntol=1e-9
 
@@ -197,6 +230,16 @@ let c_xo = imag(i(vpo)) / 6283.18531
 print c_x c_xo
 alter @vpx[acmag] = 0
 
+* out driven: R_hp at rest, and its coupling into s at 1 kHz
+alter @vho[acmag] = 1
+ac lin 1 1k 1k
+let c_hp = imag(i(vhs)) / 6283.18531
+print c_hp
+ac lin 1 1u 1u
+let r_hp = 1 / real(i(vhs))
+print r_hp
+alter @vho[acmag] = 0
+
 * out driven: coupling into s, and R_eq and R_f at 1 uHz
 alter @vpo[acmag] = 1
 ac lin 1 1k 1k
@@ -236,6 +279,19 @@ let spice_gain_db = db(mag(v(out)))
 print spice_gain_db
 .endc"""
 
+# as the ac_spike bench, on the same frequencies from 10 Hz
+SPICE_SPIKE = """
+vsig tissue vref dc 0 ac 1
+.control
+op
+ac dec 40 10 100k
+let gdb = vdb(out)
+meas ac spike_gain_db find gdb at=1k
+let g3 = spike_gain_db - 3
+meas ac spike_f_low_hz when gdb=g3 cross=last to=1k
+print spike_gain_db spike_f_low_hz
+.endc"""
+
 # block figures and the bounds outside which a run has gone wrong
 FIGURES = {
     "cap_f": (0.3e-12, 1.5e-12), "cap_i": (5e-12, 30e-12), "offset_a2": (-0.05, 0.05),
@@ -243,6 +299,7 @@ FIGURES = {
     "a_ol": (100, 1e6), "gbw": (1e5, 1e8), "c_a1_in": (0, 5e-12),
     "c_x": (0, 2e-12), "c_xo": (-1e-13, 1e-13), "c_os": (-1e-13, 1e-13),
     "r_eq": (1e8, 1e18), "r_f": (1e8, 1e18), "r_fs": (1e4, 1e7), "r_m": (1e5, 1e9),
+    "r_hp": (1e8, 1e12), "c_hp": (-1e-13, 1e-13),
 }
 
 
@@ -273,32 +330,43 @@ def parameters(figure, vdd):
         "c_in": figure["c_a1_in"] + figure["c_x"] - figure["c_xo"],
         "c_i": figure["cap_i"],
         "c_c": figure["c_os"],
+        "c_hp": figure["c_hp"],
         "a_ol": figure["a_ol"],
         "gbw": figure["gbw"],
         "r_eq": figure["r_eq"],
         "r_f": figure["r_f"],
+        "r_hp": figure["r_hp"],
         "r_fs": figure["r_fs"],
         "r_m": figure["r_m"],
     }
 
 
+def icarus(folder, step, log):
+    done = subprocess.run(step, cwd=folder, capture_output=True, text=True)
+    log += done.stdout + done.stderr
+    (folder / "model_icarus.log").write_text(log)
+    if done.returncode != 0 or re.search(r"(?i)\berror\b|fatal", done.stdout + done.stderr):
+        raise BenchError(f"{step[0]}: exit {done.returncode}; see {folder}/model_icarus.log")
+    return log, done.stdout
+
+
 def run_model(folder, params):
+    """The model's 1 kHz gain and corners in wide mode (hp 0) and in spike mode (hp 1)."""
     (folder / "juramp_params.svh").write_text(
         "".join(f"defparam `JURAMP.{name} = {number:.9g};\n" for name, number in params.items()))
     compiled = folder / "model_tone.vvp"
-    steps = [["iverilog", "-g2012", "-DJURAMP_PARAMS", f"-I{folder}", "-o", str(compiled),
-              str(ROOT / "model/juramp_tone_tb.sv"), str(ROOT / "model/juramp_channel.sv")],
-             ["vvp", "-n", str(compiled), f"+out={folder / 'model_tone.dat'}"]]
-    log = ""
-    for step in steps:
-        done = subprocess.run(step, cwd=folder, capture_output=True, text=True)
-        log += done.stdout + done.stderr
-        (folder / "model_icarus.log").write_text(log)
-        if done.returncode != 0 or re.search(r"(?i)\berror\b|fatal", done.stdout + done.stderr):
-            raise BenchError(f"{step[0]}: exit {done.returncode}; see {folder}/model_icarus.log")
+    log, _ = icarus(folder, ["iverilog", "-g2012", "-DJURAMP_PARAMS", f"-I{folder}", "-o", str(compiled),
+                             str(ROOT / "model/juramp_tone_tb.sv"), str(ROOT / "model/juramp_channel.sv")], "")
     names = ("gain_db", "f_servo_hz", "f_feedback_hz", "f_low_hz", "f_high_hz")
-    corners = {name: value(log, name, "model_tone") for name in names}
-    return tone_gain(folder / "model_tone.dat", TONE_HZ), corners
+    modes = {}
+    for hp in (0, 1):
+        record = folder / f"model_tone_hp{hp}.dat"
+        log, out = icarus(folder, ["vvp", "-n", str(compiled), f"+out={record}", f"+hp={hp}"], log)
+        if value(out, "hp", "model_tone") != hp:
+            raise BenchError(f"model_tone: the run for hp = {hp} did not report that mode")
+        corners = {name: value(out, name, "model_tone") for name in names}
+        modes[hp] = tone_gain(record, TONE_HZ), corners
+    return modes
 
 
 def main():
@@ -307,15 +375,34 @@ def main():
     params = parameters(blocks(folder, vdd), vdd)
     for name, number in params.items():
         print(f"model_{name} = {number:.6g}")
-    model_gain, corners = run_model(folder, params)
-    for name, number in corners.items():
-        print(f"model_{name.replace('gain_db', 'midband_db')} = {number:.5g}")
+    modes = run_model(folder, params)
+    for hp, prefix in ((0, "model_"), (1, "spike_model_")):
+        for name, number in modes[hp][1].items():
+            print(f"{prefix}{name.replace('gain_db', 'midband_db')} = {number:.5g}")
+
+    # wide mode
+    model_gain = modes[0][0]
     log = ngspice(folder, "model_spice", deck("model: the channel's gain at 1 kHz, recording", SPICE_GAIN,
                                               rigs=("rig.inc", "ctl_record.inc")))
     spice_db = value(log, "spice_gain_db", "model_spice")
     print(f"model_gain_db = {20 * math.log10(model_gain):.5g}")
     print(f"spice_gain_db = {spice_db:.5g}")
     print(f"gain_err_db = {gain_error_db(model_gain, spice_db):.4g}")
+
+    # spike mode
+    spike_gain, corners = modes[1]
+    log = ngspice(folder, "model_spice_spike",
+                  deck("model: the channel's gain at 1 kHz and lower -3 dB frequency, recording in spike mode",
+                       SPICE_SPIKE, rigs=("rig.inc", "ctl_spike.inc")))
+    spike_db = value(log, "spike_gain_db", "model_spice_spike")
+    spice_f_low = value(log, "spike_f_low_hz", "model_spice_spike")
+    model_f_low = low_corner(corners["f_low_hz"], corners["f_high_hz"], TONE_HZ)
+    print(f"spike_model_gain_db = {20 * math.log10(spike_gain):.5g}")
+    print(f"spike_spice_gain_db = {spike_db:.5g}")
+    print(f"spike_gain_err_db = {gain_error_db(spike_gain, spike_db):.4g}")
+    print(f"spike_model_f_low_3db_hz = {model_f_low:.5g}")
+    print(f"spike_spice_f_low_hz = {spice_f_low:.5g}")
+    print(f"spike_f_low_err_pct = {relative_error_pct(model_f_low, spice_f_low):.4g}")
 
 
 if __name__ == "__main__":

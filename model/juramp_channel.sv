@@ -14,14 +14,16 @@ module juramp_channel #(
   parameter real c_in       = 1.291e-12,
   parameter real c_i        = 14.98e-12,
   parameter real c_c        = 2.22e-15,
+  parameter real c_hp       = 2.521e-15,
 
   // main amplifier A1 into its load
   parameter real a_ol       = 6112.0,
   parameter real gbw        = 1.585e6,
 
-  // pseudo-resistors, fast-settle and soft resistances
+  // pseudo-resistors, the spike mode's element, fast-settle and soft resistances
   parameter real r_eq       = 5.235e12,
   parameter real r_f        = 5.235e12,
+  parameter real r_hp       = 7.731e9,
   parameter real r_fs       = 5.207e5,
   parameter real r_m        = 1.4125e7,
 
@@ -32,7 +34,7 @@ module juramp_channel #(
   // internal time step, seconds
   parameter real step       = 0.25e-6
 ) (
-  input  logic en, park, fs_r, fs_c, fs_m,
+  input  logic en, park, fs_r, fs_c, fs_m, hp,
   input  real  tissue,
   output real  out
 );
@@ -45,30 +47,38 @@ module juramp_channel #(
   localparam real loss     = 1.0 + 1.0 / (beta * a_ol);
   localparam real gain_vi  = (1.0 / beta) / loss;
 
-  // out couples into s through c_c, and the integrator returns it through vi
-  localparam real servo_c  = 1.0 + gain_vi * c_c / c_i;
-  localparam real gain     = (c_el / c_fb) / loss / servo_c;
-
-  // corners
+  // corners that no mode moves
   // R_f and R_m return out to its level through C_f in parallel with the servo, so their corners
   // add to the servo's rather than follow it
   localparam real w_high   = 2.0 * pi * gbw * (beta + 1.0 / a_ol);
-  localparam real w_servo  = gain_vi / (r_eq * c_i * servo_c);
   localparam real w_f      = 1.0 / (r_f * c_fb);
   localparam real w_m      = 1.0 / (r_m * c_fb);
-  localparam real w_low    = w_servo + w_f;
-  localparam real w_soft   = w_servo + w_f + w_m;
-
-  // follower states: the integrator alone, through R_fs or R_eq
   localparam real tau_fs   = r_fs * c_i;
-  localparam real tau_hold = r_eq * c_i;
+  localparam real k_high   = $exp(-w_high * step);
+  localparam real k_fs     = $exp(-step / tau_fs);
+
+  // servo: R_eq alone, or with R_hp in parallel in spike mode
+  real r_servo;   // from out to s
+  real c_os;      // coupling from out to s
+  real servo_c;   // out couples into s, and the integrator returns it through vi
+  real gain, w_servo, w_low, w_soft, tau_hold;
+  real k_low, k_soft, k_hold;
+
+  assign r_servo  = hp ? r_eq * r_hp / (r_eq + r_hp) : r_eq;
+  assign c_os     = hp ? c_c + c_hp : c_c;
+  assign servo_c  = 1.0 + gain_vi * c_os / c_i;
+  assign gain     = (c_el / c_fb) / loss / servo_c;
+  assign w_servo  = gain_vi / (r_servo * c_i * servo_c);
+  assign w_low    = w_servo + w_f;
+  assign w_soft   = w_servo + w_f + w_m;
+
+  // the follower through the servo's resistance in RELEASE
+  assign tau_hold = r_servo * c_i;
 
   // exact decay of each first-order section over one step
-  localparam real k_high   = $exp(-w_high * step);
-  localparam real k_low    = $exp(-w_low * step);
-  localparam real k_soft   = $exp(-w_soft * step);
-  localparam real k_fs     = $exp(-step / tau_fs);
-  localparam real k_hold   = $exp(-step / tau_hold);
+  assign k_low    = $exp(-w_low * step);
+  assign k_soft   = $exp(-w_soft * step);
+  assign k_hold   = $exp(-step / tau_hold);
 
   typedef enum {PARKED, SETTLE, RELEASE, SOFT, RECORD} mode_t;
 
@@ -99,6 +109,9 @@ module juramp_channel #(
   end
 
   always #(step * 1.0e9) begin
+    // an unknown hp would give the servo no resistance at all
+    if (mode != PARKED && $isunknown(hp)) $fatal(1, "juramp_channel: hp is unknown while the channel is on");
+
     // upper pole, input held over the step
     tissue_lp = tissue + (tissue_lp - tissue) * k_high;
 

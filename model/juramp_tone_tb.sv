@@ -2,7 +2,8 @@
 
 module juramp_tone_tb;
 
-  // a tone at the tissue after one wake-up; out is written for the gain fit
+  // a tone at the tissue after one wake-up in either mode (+hp=1 for spike mode); out is written
+  // for the gain fit
   parameter real freq      = 1.0e3;
   parameter real amplitude = 100.0e-6;
   parameter real t_start   = 20.0e-3;
@@ -11,10 +12,11 @@ module juramp_tone_tb;
 
   localparam real pi = 3.14159265358979;
 
-  logic en, park, fs_r, fs_c, fs_m;
+  logic en, park, fs_r, fs_c, fs_m, hp;
   real  tissue, out, t_record;
   integer file;
   string path;
+  integer spike;
 
   juramp_channel dut (.*);
 
@@ -28,14 +30,11 @@ module juramp_tone_tb;
     file = $fopen(path, "w");
     if (file == 0) $fatal(1, "cannot write %s", path);
     $fdisplay(file, "time tissue out");
-    $display("gain_db = %.6g", 20.0 * $log10(dut.gain));
-    $display("f_servo_hz = %.6g", dut.w_servo / (2.0 * pi));
-    $display("f_feedback_hz = %.6g", dut.w_f / (2.0 * pi));
-    $display("f_low_hz = %.6g", dut.w_low / (2.0 * pi));
-    $display("f_high_hz = %.6g", dut.w_high / (2.0 * pi));
+    if (!$value$plusargs("hp=%d", spike)) spike = 0;
 
-    // wake-up as the sequencer steps it at 1 MHz with fs_count = 80
+    // wake-up as the sequencer steps it at 1 MHz with fs_count = 80, the mode set while off
     tissue = 0.0;
+    hp = (spike != 0);
     {en, park, fs_r, fs_c, fs_m} = 5'b01111;
     #10us en   = 1;
     #8us  park = 0;
@@ -43,6 +42,12 @@ module juramp_tone_tb;
     #4us  fs_c = 0;
     #56us fs_m = 0;
     t_record = $realtime * 1.0e-9;
+    $display("hp = %0d", hp);
+    $display("gain_db = %.6g", 20.0 * $log10(dut.gain));
+    $display("f_servo_hz = %.6g", dut.w_servo / (2.0 * pi));
+    $display("f_feedback_hz = %.6g", dut.w_f / (2.0 * pi));
+    $display("f_low_hz = %.6g", dut.w_low / (2.0 * pi));
+    $display("f_high_hz = %.6g", dut.w_high / (2.0 * pi));
 
     // tone from the start of recording, on the model's own step
     fork

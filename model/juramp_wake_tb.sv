@@ -19,7 +19,7 @@ module juramp_wake_tb;
 
   juramp_seq sequencer (.clk, .rst_n, .pd, .fs_count(8'(fs_count)), .en, .park, .fs_r, .fs_c, .fs_m,
                         .ready);
-  juramp_channel dut (.en, .park, .fs_r, .fs_c, .fs_m, .tissue, .out);
+  juramp_channel dut (.en, .park, .fs_r, .fs_c, .fs_m, .hp(1'b0), .tissue, .out);
 
 `ifdef JURAMP_PARAMS
   `define JURAMP dut

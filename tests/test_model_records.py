@@ -57,3 +57,21 @@ def test_record_fails_when_the_field_potential_clips_out(tmp_path):
 def test_record_fails_below_its_gain_floor(tmp_path):
     figures = record(tmp_path, gain_floor=45.0)
     assert figures["model_record"] == "fail"
+
+
+def test_spike_mode_record_passes_over_the_tones(tmp_path):
+    figures = record(tmp_path, spike_mode=1)
+    assert figures["model_record"] == "pass" and figures["hp"] == "1" and int(figures["spikes"]) >= 2
+    assert float(figures["tone_gain_shift_max_db"]) < 0.01
+    # the tones still reach out, a few hundred millivolts from peak to peak
+    assert 0.2 < float(figures["out_high_v"]) - float(figures["out_low_v"]) < 0.6
+
+
+def test_spike_mode_record_fails_when_out_leaves_its_band(tmp_path):
+    figures = record(tmp_path, spike_mode=1, out_band=0.05)
+    assert figures["model_record"] == "fail"
+
+
+def test_spike_mode_record_fails_when_a_tone_clips_the_spikes(tmp_path):
+    figures = record(tmp_path, spike_mode=1, tone_100=20e-3, out_band=2.0)
+    assert figures["model_record"] == "fail" and int(figures["clipped_samples"]) > 0

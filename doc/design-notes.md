@@ -693,6 +693,38 @@ Verilator (`make model-wake`, tt): every wait in the train was a whole number of
 exactly on a rising clock edge and each simulator ordered the two differently. Fix: pd falls a
 quarter period off the edge. Both then read 150.8 us and the same 1.92 mV worst error.
 
+### Spike mode (third revision)
+
+The model takes R_hp as one resistor across R_eq, its resistance at rest from a block run of the
+element alone, and the element's coupling from out to s at 1 kHz beside C_c. At tt the element's
+real part stays within 0.2 % of its rest value up to 100 Hz and is 9 % higher at 1 kHz, and its
+coupling grows from 0.03 fF at dc to 2.5 fF at 1 kHz (scratch ac sweep of the element on the model
+bench's bias cell). The model's lower corner lay 2.6, 1.9 and 0.6 % from the transistors' at tt,
+ss_cold and ff_hot, so the lag of the element's RC line needs no section of its own.
+
+**The channel deck could not find R_hp.** The first model run after the spike mode's element
+stopped on "unknown subckt ... juramp_hp" (model bench, tt): the bench's cell list predates the
+element, so the netlist that signoff writes lacked it while the channel instantiates it. Fix: the
+model bench lists juramp_hp. The wakeup bench's cell list lacks it in the same way.
+
+**An open hp silenced the channel.** With hp left unconnected (z), the continuous assignment
+hp ? R_eq || R_hp : R_eq gave 0 in Icarus, so w_servo was infinite and the servo took every signal
+off out without a message (scratch bench, hp open). Fix: the model stops with a fatal message when
+hp is unknown while the channel is on, and a test holds it to that.
+
+**Real variables in always_comb.** The first spike-mode model computed its mode-dependent corners
+in an always_comb block, and Icarus warned on every real assignment that it cannot be synthesised.
+Fix: continuous assignments, which also evaluate at time zero.
+
+**Wide mode loses its operating point at ss_cold.** With R_hp in the channel and hp_on low, the
+transistor channel's operating point at ss_cold fails gmin and source stepping and converges only
+through the transient fallback, with out at 45 mV and s at 0.59 V (model bench's wide-mode deck;
+the ac bench reads a gain of -6.6 dB there). The same deck with the element removed converges with
+out at vref. In wide mode the element's i_ref switch is open and its followers' line sits at
+28 mV, so the chain's sections and followers float, held only by junction leakage and
+gmin = 1e-17 S. Open: the element's cell is not this block's, and the model bench prints no figure
+at ss_cold until the wide-mode channel converges there.
+
 ## A2's noise share (issue 7)
 
 The noise bench now books ngspice's per-device noise summary to the blocks

@@ -4,8 +4,9 @@ model/juramp_channel.sv is a real-number SystemVerilog model of one recording ch
 simulations and for records too long for the transistors. It runs in Icarus 13. The tissue
 signal, taken against vref, passes an upper pole, the closed-loop gain of the capacitive-feedback
 amplifier and one high-pass section, in which the servo (R_eq and C_I) and R_f across C_f return
-out to its level together, and out is clipped to the amplifier's swing. The wake-up modes follow the sequencer's outputs. Every
-first-order section is updated once per internal time step (0.25 us by default) with its exact
+out to its level together, and out is clipped to the amplifier's swing. In spike mode the
+spike mode's element R_hp joins R_eq, which moves that section's corner to 100 to 250 Hz. The
+wake-up modes follow the sequencer's outputs. Every first-order section is updated once per internal time step (0.25 us by default) with its exact
 exponential decay, the input being held over the step.
 
 ## Ports
@@ -13,6 +14,7 @@ exponential decay, the input being held over the step.
 | port | type | direction | meaning |
 |---|---|---|---|
 | en, park, fs_r, fs_c, fs_m | logic | in | the sequencer's outputs, as on the transistor channel |
+| hp | logic | in | recording mode, the channel's hp_on: 0 wide, 1 spike |
 | tissue | real | in | signal at the tissue against vref, in volts |
 | out | real | out | output node voltage against vss, in volts (vref + offset at rest) |
 
@@ -41,6 +43,24 @@ parallel with the servo, so their corners add to the servo's in one section:
 The charge balance at x also leaves a second pole near w_f / (R_eq C_I w_low), with
 w_f = 1 / (R_f C_fb), far below w_low; the model leaves it out.
 
+### Spike mode
+
+With hp = 1, R_hp lies across R_eq from out to s, and its coupling from out to s adds to C_c. The
+servo's resistance and coupling become
+
+    R_servo = R_eq R_hp / (R_eq + R_hp)            R_eq alone in wide mode
+    C_os    = C_c + C_hp                           C_c alone in wide mode
+
+and they take the places of R_eq and C_c in G and w_servo:
+
+    G       = (C_el / C_fb) / (loss (1 + G_vi C_os / C_I))
+    w_servo = G_vi / (R_servo C_I (1 + G_vi C_os / C_I))
+
+R_hp is the element's resistance at rest, near 8 GOhm, so f_low = w_low / 2 pi lies near 150 Hz
+at tt. C_hp is the element's coupling at 1 kHz, where the model takes its other capacitances. The
+element's chain of sections is an RC line whose current lags, and its 34 fF lead returns part of
+that lag, so C_hp is a few femtofarads of either sign (table below).
+
 ## Modes
 
 The mode is decoded from the control inputs in the order of the table. The noise frozen on the
@@ -57,6 +77,12 @@ stored when S2 opened. The restoring part is what the servo and the feedback res
 | RELEASE | fs_c = 1 | vref + offset + restoring | follows the tissue | decays with R_eq C_I |
 | SOFT | fs_m = 1 | vref + offset + restoring + signal | holds its level | high-pass at w_soft |
 | RECORD | all low | vref + offset + restoring + signal | holds its level | high-pass at w_low |
+
+hp sets R_servo and C_os, and through them G, w_low, w_soft and the follower's R_servo C_I in
+RELEASE. SETTLE keeps R_fs alone, which is six orders below R_hp. The sequencer changes hp only in
+SETTLE or while the channel is off, where the signal is zero, so the change of G makes no step at
+out. The model applies a change of hp at once in any state. An unknown hp while the channel is on
+stops the simulation, since it would leave the servo with no resistance.
 
 ## Parameters
 
@@ -77,9 +103,11 @@ extracted, the other blocks schematic).
 | c_in | 1.291 pF | A1's inn with out held, and x's capacitance to ground in the settle network and R_f |
 | c_i | 14.98 pF | nine kit cap_mim_m3_1 units of 28.7 x 28.7 um |
 | c_c | 2.22 fF | capacitance from out to s of R_eq and S1, at 1 kHz |
+| c_hp | 2.52 fF | capacitance from out to s of R_hp in spike mode, at 1 kHz |
 | a_ol | 6112 | A1's open-loop gain at 1 Hz into 2 pF and C_f, out at vref |
 | gbw | 1.585 MHz | A1's open-loop gain at 10 kHz times 10 kHz, same load |
 | r_eq, r_f | 5.235 TΩ | the pseudo-resistors' small-signal resistance at 1 uHz, at rest |
+| r_hp | 7.731 GΩ | R_hp's small-signal resistance at 1 uHz, at rest, hp_on high, biased from the bias cell's vbp |
 | r_fs | 520.7 kΩ | S1 with R_fs, SETTLE state, at 1 Hz |
 | r_m | 14.12 MΩ | S3 with its replica, SOFT state, at 1 Hz |
 | frozen_rms | 0.77 mV | the wakeup bench's frozen-noise estimate, rms at out |
@@ -93,26 +121,56 @@ transistors' gain and not the model's.
 ## Agreement with the transistors
 
 The bench `model` (benches/model.py) runs the block decks, writes the parameters as defparam lines
-(juramp_params.svh in its run folder), runs model/juramp_tone_tb.sv in Icarus (a 100 uV, 1 kHz
-tone after one wake-up, out fitted by least squares from 20 to 40 ms of recording), and runs the
-transistor channel's own gain at 1 kHz in the recording state. gain_err_db is the magnitude of the
-difference, limited to 0.5 dB by the row model_gain. Figures from `signoff sim
-signoff/juramp.toml model --corner CORNER`, A1 extracted, the other blocks schematic:
+(juramp_params.svh in its run folder), runs model/juramp_tone_tb.sv in Icarus once in each mode (a
+100 uV, 1 kHz tone after one wake-up, out fitted by least squares from 20 to 40 ms of recording),
+and runs the transistor channel's own ac response in each mode, through the control levels of the
+recording state (ctl_record.inc, ctl_spike.inc). Its figures and rows are these.
+
+| figure | row | limit | meaning |
+|---|---|---|---|
+| gain_err_db | model_gain | 0.5 dB | model and transistor gain at 1 kHz, wide mode, magnitude of the difference |
+| spike_gain_err_db | model_gain_spike | 0.5 dB | the same in spike mode |
+| spike_f_low_err_pct | model_f_low_spike | 10 % | model and transistor lower -3 dB frequency in spike mode, magnitude of the difference in percent of the transistors' |
+
+The transistors' f_low in spike mode is measured as the ac_spike bench measures it, 3 dB below the
+gain at 1 kHz on 40 points a decade. The model's is taken from its equations. Its high-pass section
+at w_low and its upper pole at w_high, which the tone run prints, give the frequency at which the
+model's gain is 3 dB below its gain at 1 kHz in closed form (the smaller root of a quadratic in
+f squared). No model sweep is run.
+
+Figures from `signoff sim signoff/juramp.toml model --corner CORNER --samples 0`, A1 extracted,
+the other blocks schematic:
 
 | figure | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|
-| model gain at 1 kHz | 40.648 | 39.695 | 41.624 | dB |
-| transistor gain at 1 kHz | 40.61 | 39.66 | 41.603 | dB |
-| gain_err_db | 0.038 | 0.035 | 0.021 | dB |
+| r_hp | 7.731 | 8.110 | 7.638 | GΩ |
+| c_hp | 2.52 | 4.88 | -3.36 | fF |
+| wide mode: model gain at 1 kHz | 40.648 | no figure | 41.624 | dB |
+| wide mode: transistor gain at 1 kHz | 40.61 | no figure | 41.598 | dB |
+| gain_err_db | 0.039 | no figure | 0.026 | dB |
+| wide mode: model f_low (w_low / 2 pi) | 0.268 | 0.0059 | 34.9 | Hz |
 | model f_high | 14078 | 15670 | 12143 | Hz |
-| model f_low | 0.268 | 0.0059 | 34.9 | Hz |
+| spike mode: model gain at 1 kHz | 40.391 | 39.392 | 41.668 | dB |
+| spike mode: transistor gain at 1 kHz | 40.435 | 39.414 | 41.821 | dB |
+| spike_gain_err_db | 0.045 | 0.021 | 0.153 | dB |
+| spike mode: model w_low / 2 pi | 149.7 | 112.7 | 237.3 | Hz |
+| spike mode: model f_low, 3 dB below 1 kHz | 146.1 | 111.1 | 224.1 | Hz |
+| spike mode: transistor f_low | 142.3 | 109.0 | 225.4 | Hz |
+| spike_f_low_err_pct | 2.64 | 1.90 | 0.56 | % |
+
+At ss_cold the bench prints no figure. The transistor channel's operating point in wide mode
+converges there only through the transient fallback, with out at 45 mV and s at 0.59 V, and the
+bench stops on it. The ac bench reads a gain of -6.6 dB at ss_cold for the same reason; the cause
+is R_hp's floating chain in wide mode (design notes). The ss_cold spike-mode figures in the table
+come from the same run's parameters and spike-mode tone record, with the bench's spike-mode deck
+and its functions run on them by hand after the bench stopped.
 
 With the planted fault fault_wiring_slip applied to a copy of the project, the same command at tt
-read a transistor gain of 34.785 dB and gain_err_db = 5.864 dB.
+read a transistor gain of 34.785 dB and gain_err_db = 5.864 dB (before the spike mode).
 
-The transistors' corners from the ac bench are f_high 14130, 15670 and 12220 Hz and f_low 0.259,
-0.0058 and 33.4 Hz, so the model's f_low lies 3.3 to 4.5 % above them and its f_high within 0.7 %.
-Neither corner is gated.
+The transistors' wide-mode corners from the ac bench are f_high 14130, 15670 and 12220 Hz and
+f_low 0.259, 0.0058 and 33.4 Hz, so the model's f_low lies 3.3 to 4.5 % above them and its f_high
+within 0.7 %. Neither is gated.
 
 The model leaves out the amplifiers' noise (except the frozen draw), slewing, distortion below the
 swing limits, the switches' charge kicks and the wake-up's residual, the electrode's 5 kΩ, and
@@ -132,6 +190,13 @@ over 2 ms, against the spike's 150 uV. It passes when every spike gain is at lea
 spike gains lie within 0.1 dB of each other, and no sample reaches the swing limits. The step is
 1 us.
 
+The same target then records 2 s in spike mode (hp = 1), with the same spikes over three large
+tones, 5 mV at 10 Hz, 1 mV at 50 Hz and 2.5 mV at 100 Hz. A third copy of the channel records the
+spikes without the tones. The spike-mode record passes when every spike's gain over the tones lies
+within 1 dB of the same spike's gain without them, out stays within vref ± 0.3 V after the first
+0.2 s, and no sample reaches the swing limits. The model is linear below its swing limits, so the
+two gains differ only where out clips.
+
 `make model-wake` drives the model from the sequencer (rtl/juramp_seq.sv, 1 MHz, fs_count = 80)
 through 50 power-down and wake-up cycles with power-down lengths of 0.5 to 2 ms, 2 ms of
 recording, and a new electrode dc level within ±50 mV drawn during each power-down. It passes when
@@ -142,19 +207,25 @@ out stays within 5 mV of vref + offset for 100 us from every rise of ready.
 | model-record | tt | pass: 209 spikes, spike gain 40.22 dB (min and max), out 0.734–1.071 V, no clipped sample |
 | model-record | ss_cold | pass: 209 spikes, spike gain 39.31 dB, out 0.701–1.005 V, no clipped sample |
 | model-record | ff_hot | pass: 209 spikes, spike gain 41.21 dB, out 0.908–0.998 V (the 35 Hz corner takes most of the field potential), no clipped sample |
+| model-record, spike mode | tt | pass: 43 spikes, spike gain 40.25 dB over the tones and without them, out 0.679–1.090 V (vref 0.9 V), no clipped sample |
+| model-record, spike mode | ss_cold | pass: 43 spikes, spike gain 39.23 dB, out 0.614–1.058 V (vref 0.85 V), no clipped sample |
+| model-record, spike mode | ff_hot | pass: 43 spikes, spike gain 41.59 dB, out 0.770–1.108 V (vref 0.95 V), no clipped sample |
 | model-wake | tt | pass: 50 wakes, ready at most 150.8 us after pd, worst error 1.83 mV |
 | model-wake | ss_cold | pass: 50 wakes, ready at most 150.8 us after pd, worst error 1.43 mV |
 | model-wake | ff_hot | pass: 50 wakes, ready at most 150.8 us after pd, worst error 2.49 mV |
 
-Each corner's record took the parameters that the model bench wrote in the `signoff run
-signoff/juramp.toml` of the present design (MODEL_PARAMS, a copy of its model folder) and the
-wakeup bench's frozen-noise estimate of the same run (FROZEN_RMS = 0.773, 0.602 and 1.047 mV).
-Icarus took about three minutes for both records at each corner.
+At tt the records ran on the model's defaults. At ss_cold and ff_hot they took the parameters
+that the model bench wrote in `signoff sim signoff/juramp.toml model --corner CORNER` (MODEL_PARAMS,
+a copy of its run folder) and the wakeup bench's frozen-noise estimate of the `signoff run
+signoff/juramp.toml` before the spike mode (FROZEN_RMS = 0.602 and 1.047 mV). The wake records
+run in wide mode. Icarus took about four minutes for the three records at each corner.
 
-Both benches also build with Verilator 5 (`verilator --binary --timing`). With the tt defaults
+The record and wake benches also built with Verilator 5 (`verilator --binary --timing`). With the tt defaults
 that the model had before A2's issue-7 change (offset 0.31 mV, frozen_rms 0.81 mV), Verilator gave
 the same figures as Icarus for model-wake and for a 1 s model-record, about ten times faster. That
 comparison was not repeated with the present defaults.
+With the spike mode, the tone bench built with Verilator 5.046 and printed the same gain and
+corners as Icarus in both modes.
 
 The transistor record bench reads spike gains of 40.24, 39.26 and 41.19 dB at tt, ss_cold and
 ff_hot (the function rows). In the model the wake error is the frozen draw alone, because the
