@@ -45,11 +45,11 @@ module juramp_seq_tb;
 
   // two channels on the same switches
   juramp_channel u_typical (
-    .en, .park, .fs_r, .fs_c, .fs_m, .tissue, .out(out_typical)
+    .en, .park, .fs_r, .fs_c, .fs_m, .hp(hp_on), .tissue, .out(out_typical)
   );
 
   juramp_channel #(.offset(Offset)) u_offset (
-    .en, .park, .fs_r, .fs_c, .fs_m, .tissue, .out(out_offset)
+    .en, .park, .fs_r, .fs_c, .fs_m, .hp(hp_on), .tissue, .out(out_offset)
   );
 
   logic [5:0] code;

@@ -68,6 +68,7 @@ en_d = 9.0e-01
 fs_c = -9.0e-01
 fs_m = -9.0e-01
 fs_r = -9.0e-01
+hp_on = -9.0e-01
 park = -9.0e-01
 ibias = -8.996e-01
 out = 2.0e-04
@@ -92,7 +93,8 @@ def test_initial_state_takes_the_channel_and_undriven_rig_nodes_against_vss():
     # sources, their drive nodes, sub itself, device-internal nodes and branch currents stay free
     for name in ("vdd", "en_d", "sub", "body", "branch"):
         assert not any(name in line for line in lines)
-    assert len(lines) == 12
+    assert ".ic v(hp_on)=0" in lines
+    assert len(lines) == 13
 
 
 @pytest.mark.parametrize("log", ["", START_LOG.replace("start_state_end", "end"),
