@@ -110,7 +110,8 @@ module juramp_channel #(
 
   always #(step * 1.0e9) begin
     // an unknown hp would give the servo no resistance at all
-    if (mode != PARKED && $isunknown(hp)) $fatal(1, "juramp_channel: hp is unknown while the channel is on");
+    if (en === 1'b1 && park === 1'b0 && $isunknown(hp))
+      $fatal(1, "juramp_channel: hp is unknown while the channel is on");
 
     // upper pole, input held over the step
     tissue_lp = tissue + (tissue_lp - tissue) * k_high;
