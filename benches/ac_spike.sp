@@ -1,13 +1,13 @@
 * ac_spike: mid-band gain, lower and upper -3 dB frequencies, recording state in spike mode
 * Tissue signal of 1 V ac on the bath (vref); gain from the tissue source through the electrode.
-* The sweep starts at 1 Hz: the spike mode puts the servo's corner between 100 and 250 Hz.
+* The sweep starts at 1 mHz, so that a channel left in wide mode still shows its own corner.
 .include ../cells/juramp_channel.spice
 .include rig.inc
 .include ctl_spike.inc
 vsig tissue vref dc 0 ac 1
 .control
 op
-ac dec 40 1 10meg
+ac dec 40 1m 10meg
 let gdb = vdb(out)
 meas ac spike_gain_db find gdb at=1k
 let g3 = spike_gain_db - 3
