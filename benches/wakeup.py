@@ -29,6 +29,7 @@ wakeup_noise_release_mvrms, wakeup_noise_est_mvrms, wakeup_us, wakeup_residual_m
 and wakeup_residual_3sigma_mv (= |residual| + 3 x the noise estimate: the worst of most real
 wake-ups). Exits non-zero, printing no figure, when a run fails or a figure can't be found.
 """
+import argparse
 import math
 import os
 import re
@@ -36,6 +37,8 @@ import sys
 from pathlib import Path
 
 from spicerun import BenchError, ngspice, value
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "measure"))
 import wake  # noqa: E402
@@ -45,15 +48,24 @@ T_PD = 60e-6       # pd's fall: 60 us of settled power-down first (the electrode
 T_STEP = 400e-6    # tissue step, after the wake-up window
 T_END = 480e-6
 STEP = 100e-6
+# spike mode: the step after ready decays with the servo's time constant, near a millisecond,
+# fitted over 0.2-2.5 ms after the step
+T_END_SPIKE = T_STEP + 2.6e-3
+TAU_WINDOW = (0.2e-3, 2.5e-3)
+# the mode changes while recording: wide to spike at T_UP, back at T_DOWN, each a re-run of
+# SETTLE, RELEASE and SOFT (about 147 us)
+T_UP = 260e-6
+T_DOWN = 520e-6
+T_END_CHANGE = 720e-6
 OP_BAND = 20e-3   # out in the SOFT and RELEASE operating points may sit this far from V_DC
 RIG_NODES = {"el", "el_i", "out", "vref", "vref_dut", "ibias", "en", "park", "fs_r", "fs_c", "fs_m", "hp_on"}
 
 ROOT = Path.cwd()
-def deck(title, body, rig="rig.inc"):
+def deck(title, body, rig="rig.inc", hp=0):
     return "\n".join([f"* {title}", f'.include "{os.environ["SIGNOFF_HEADER"]}"',
                       f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
                       f".include {ROOT}/cells/juramp_channel.spice",
-                      ".param hp=0", f".include {ROOT}/benches/{rig}", body, ".end", ""])
+                      f".param hp={hp}", f".include {ROOT}/benches/{rig}", body, ".end", ""])
 
 
 def initial_state(log):
@@ -96,14 +108,7 @@ def residual_3sigma(residual_mv, noise_mvrms):
     return abs(residual_mv) + 3 * noise_mvrms
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-
-    # V_DC with the simulator's ground on the reference, as the offset bench, so that the R1 pair
-    # resolves the attoamperes that hold out at ss_cold; V_DC is then taken against vss
-    log = ngspice(folder, "wakeup_op", deck("wakeup: V_DC of the enabled channel, RECORD levels", """
-vsig tissue vref dc 0 ac 1
+OP_BODY = """vsig tissue vref dc 0 ac 1
 .control
 option reltol=1e-4 abstol=1e-18 vntol=1e-9
 op
@@ -124,14 +129,74 @@ print gain_1k
 let cap_f = @c.xdut.xcf.c1[capacitance]
 let cap_el = @cel[capacitance]
 print cap_f cap_el
-.endc""", rig="rig_vref.inc"))
-    vdc = value(log, "vdc_a", "wakeup_op")
-    gmin_shift = value(log, "gmin_shift_mv", "wakeup_op")
-    gain = value(log, "gain_1k", "wakeup_op")
-    cap_f = value(log, "cap_f", "wakeup_op")
-    cap_el = value(log, "cap_el", "wakeup_op")
-    if not (0 < cap_f < cap_el):
-        raise BenchError(f"wakeup_op: C_f = {cap_f:g} F and C_el = {cap_el:g} F make no amplifier")
+.endc"""
+
+
+def recording_op(folder, hp):
+    """V_DC and the recording state of the enabled channel in one mode."""
+    log = ngspice(folder, f"wakeup_op_hp{hp}", deck("wakeup: V_DC of the enabled channel, RECORD levels", OP_BODY,
+                                                  rig="rig_vref.inc", hp=hp))
+    figures = {name: value(log, name, "wakeup_op") for name in ("vdc_a", "gmin_shift_mv", "gain_1k",
+                                                                 "cap_f", "cap_el")}
+    if not (0 < figures["cap_f"] < figures["cap_el"]):
+        raise BenchError(f"wakeup_op: C_f = {figures['cap_f']:g} F and C_el = {figures['cap_el']:g} F make no amplifier")
+    return log, figures
+
+
+def change(folder, vdd):
+    """hp toggled while recording, both ways: out's distance from the new mode's V_DC when ready
+    rises again."""
+    log, wide = recording_op(folder, 0)
+    _, spike = recording_op(folder, 1)
+    start = initial_state(log)
+    seq = (ROOT / "benches/seq.inc").read_text().replace("$ROOT", str(ROOT))
+    ngspice(folder, "wakeup_change", deck("wakeup: hp changed while recording, sequencer in d_cosim", seq + f"""
+vpd pd_s 0 pwl(0 {{vdd}} {T_PD} {{vdd}} {T_PD + 5e-9} 0)
+rpd pd_s pd 1k
+vhp hp_s 0 pwl(0 0 {T_UP} 0 {T_UP + 5e-9} {{vdd}} {T_DOWN} {{vdd}} {T_DOWN + 5e-9} 0)
+vsig tissue vref dc 0
+{start}
+.control
+tran 0.1u {T_END_CHANGE}
+set wr_singlescale
+set wr_vecnames
+wrdata change.dat v(ready) v(hp_on) v(out)
+.endc"""))
+    names, data = wrtable.read_time(folder / "change.dat")
+    col = lambda name: wrtable.column(names, data, name, folder / "change.dat")  # noqa: E731
+    t = data[:, 0]
+    ready, out = col("v(ready)"), col("v(out)")
+    results = {}
+    for name, t0, t1, vdc in (("to_spike", T_UP, T_DOWN, spike["vdc_a"]), ("to_wide", T_DOWN, t[-1], wide["vdc_a"])):
+        t_fall = wake.falls(t, ready, vdd / 2)
+        t_fall = t_fall[(t_fall > t0) & (t_fall < t0 + 10e-6)]
+        if len(t_fall) == 0:
+            raise BenchError(f"wakeup_change: ready did not fall within 10 us of the change at {t0:g} s")
+        t_rise = wake.first_rise(t, ready, vdd / 2, t_fall[0], t1, "ready")
+        results[name] = ((np.interp(t_rise, t, out) - vdc) * 1e3, (t_rise - t0) * 1e6)
+    for name, (mv, us) in results.items():
+        print(f"hp_change_{name}_mv = {mv:.4g}")
+        print(f"hp_change_{name}_ready_us = {us:.4g}")
+    print(f"hp_change_mv = {max(abs(mv) for mv, _ in results.values()):.4g}")
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="wakeup.py")
+    parser.add_argument("--hp", type=int, choices=(0, 1), default=0, help="the mode: 0 wide, 1 spike")
+    parser.add_argument("--change", action="store_true", help="hp toggled while recording instead")
+    args = parser.parse_args()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    if args.change:
+        change(folder, vdd)
+        return
+    hp = args.hp
+
+    # V_DC with the simulator's ground on the reference, as the offset bench, so that the R1 pair
+    # resolves the attoamperes that hold out at ss_cold; V_DC is then taken against vss
+    log, figures = recording_op(folder, hp)
+    vdc, gmin_shift, gain = figures["vdc_a"], figures["gmin_shift_mv"], figures["gain_1k"]
+    cap_f, cap_el = figures["cap_f"], figures["cap_el"]
     # the transient starts from this recording state: at the transient's own first .op the
     # sequencer's outputs are still low, the channel is unbiased and unparked, and the
     # pseudo-resistors' wells were left hundreds of millivolts off, to leak into x and s for
@@ -179,7 +244,7 @@ print out_release
 noise v(qx) vsig dec 20 1 1g
 let qx_release = onoise_total
 print qx_release
-.endc""", rig="rig_vref.inc"))
+.endc""", rig="rig_vref.inc", hp=hp))
     soft_mv = value(log, "qx_soft", "wakeup_noise") * 1e3
     release_mv = value(log, "qx_release", "wakeup_noise") * 1e3
     tau_x = value(log, "tau_x", "wakeup_noise")
@@ -194,11 +259,11 @@ print qx_release
     ngspice(folder, "wakeup_tran", deck("wakeup: sequencer in d_cosim wakes the channel", seq + f"""
 vpd pd_s 0 pwl(0 {{vdd}} {T_PD} {{vdd}} {T_PD + 5e-9} 0)
 rpd pd_s pd 1k
-vhp hp_s 0 0
+vhp hp_s 0 {{vdd*{hp}}}
 vsig tissue vref pwl(0 0 {T_STEP} 0 {T_STEP + 1e-6} {STEP})
 {start}
 .control
-tran 0.1u {T_END}
+tran 0.1u {T_END_SPIKE if hp else T_END}
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.dat v(pd) v(park) v(fs_r) v(fs_c) v(fs_m) v(out)
@@ -224,6 +289,9 @@ wrdata wakeup.dat v(pd) v(park) v(fs_r) v(fs_c) v(fs_m) v(out)
     print(f"wakeup_step_gain_db = {step_db:.4g}")
     print(f"wakeup_residual_3sigma_mv = {residual_3sigma(residual_mv, noise_mv):.4g}")
     print(f"wakeup_us = {wake_us:.5g}")
+    if hp:
+        tau = wake.decay_tau(t, col("v(out)"), T_STEP + TAU_WINDOW[0], T_STEP + TAU_WINDOW[1])
+        print(f"wakeup_ready_tau_ms = {tau * 1e3:.4g}")
 
 
 if __name__ == "__main__":

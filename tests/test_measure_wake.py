@@ -184,3 +184,38 @@ def test_fs_m_not_fs_c_ends_the_wake(tmp_path):
     assert r.returncode == 0, r.stderr
     got = dict(line.split(" = ") for line in r.stdout.splitlines())
     assert float(got["wakeup_us"]) == pytest.approx(150.0, abs=0.05)
+
+
+# the spike mode's step decay and ready's rise
+
+TAU_T = np.linspace(0, 3e-3, 3001)
+
+
+@pytest.mark.parametrize("tau", [0.64e-3, 1.1e-3, 1.6e-3])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_decay_tau_recovers_the_time_constant_whatever_the_sign_and_final_level(tau, sign):
+    y = 0.9031 + sign * 11e-3 * np.exp(-TAU_T / tau)
+    assert wake.decay_tau(TAU_T, y, 0.2e-3, 2.5e-3) == pytest.approx(tau, rel=1e-3)
+
+
+def test_decay_tau_tells_a_factor_of_two():
+    fast = wake.decay_tau(TAU_T, 0.9 + 1e-2 * np.exp(-TAU_T / 0.7e-3), 0.2e-3, 2.5e-3)
+    slow = wake.decay_tau(TAU_T, 0.9 + 1e-2 * np.exp(-TAU_T / 1.4e-3), 0.2e-3, 2.5e-3)
+    assert slow / fast == pytest.approx(2.0, rel=1e-3)
+
+
+def test_decay_tau_rejects_growth_ringing_and_a_window_outside():
+    with pytest.raises(NoFigure):
+        wake.decay_tau(TAU_T, 0.9 + 1e-3 * np.exp(TAU_T / 1e-3), 0.2e-3, 2.5e-3)
+    with pytest.raises(NoFigure):
+        wake.decay_tau(TAU_T, 0.9 + 1e-2 * np.cos(2 * np.pi * 2e3 * TAU_T), 0.2e-3, 2.5e-3)
+    with pytest.raises(MeasureError):
+        wake.decay_tau(TAU_T, 0.9 + 1e-2 * np.exp(-TAU_T / 1e-3), 0.2e-3, 3.5e-3)
+
+
+def test_first_rise_finds_the_edge_after_t0_only():
+    y = np.where((TAU_T > 0.5e-3) & (TAU_T < 1e-3), 1.8, 0.0) + np.where(TAU_T > 2e-3, 1.8, 0.0)
+    assert wake.first_rise(TAU_T, y, 0.9, 0, 3e-3, "ready") == pytest.approx(0.5e-3, abs=2e-6)
+    assert wake.first_rise(TAU_T, y, 0.9, 1.2e-3, 3e-3, "ready") == pytest.approx(2e-3, abs=2e-6)
+    with pytest.raises(NoFigure):
+        wake.first_rise(TAU_T, y, 0.9, 1.2e-3, 1.9e-3, "ready")

@@ -101,6 +101,38 @@ def wake(t, pd, fsm, out, vdc, vdd, t_step, step, pre, post, band=5e-3, min_gain
     return (t_awake - t_pd) * 1e6, (base - vdc) * 1e3, gain_db
 
 
+def rises(t, y, level):
+    """Times at which y rises through level."""
+    k = np.nonzero((y[:-1] < level) & (y[1:] >= level))[0]
+    return t[k] + (level - y[k]) / (y[k + 1] - y[k]) * (t[k + 1] - t[k])
+
+
+def first_rise(t, y, level, t0, t1, name):
+    """First rise of y in [t0, t1]."""
+    edges = rises(t, y, level)
+    edges = edges[(edges >= t0) & (edges <= t1)]
+    if len(edges) == 0:
+        raise NoFigure(f"{name} never rises through {level:g} V in [{t0:g}, {t1:g}] s")
+    return edges[0]
+
+
+def decay_tau(t, y, t0, t1, points=200):
+    """Time constant of an exponential settling of y over [t0, t1], whatever it settles to: the
+    difference y(t) - y(t + d), d a quarter of the window, is A e^(-t / tau) with no offset, and
+    ln of its magnitude is fitted by a straight line."""
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError(f"window [{t0:g}, {t1:g}] s is not inside the record [{t[0]:g}, {t[-1]:g}] s")
+    d = (t1 - t0) / 4
+    ts = np.linspace(t0, t1 - d, points)
+    diff = np.interp(ts, t, y) - np.interp(ts + d, t, y)
+    if not (np.all(diff > 0) or np.all(diff < 0)):
+        raise NoFigure("the response is not a monotonic settling over the window")
+    slope, _ = np.polyfit(ts, np.log(np.abs(diff)), 1)
+    if slope >= 0:
+        raise NoFigure("the response grows over the window")
+    return -1.0 / slope
+
+
 def main():
     p = argparse.ArgumentParser(prog="wake.py", description="wake-up time of the channel")
     p.add_argument("file")
