@@ -49,9 +49,9 @@ T_STEP = 400e-6    # tissue step, after the wake-up window
 T_END = 480e-6
 STEP = 100e-6
 # spike mode: the step after ready decays with the servo's time constant, near a millisecond,
-# fitted over 0.2-2.5 ms after the step
-T_END_SPIKE = T_STEP + 2.6e-3
-TAU_WINDOW = (0.2e-3, 2.5e-3)
+# fitted over 0.1-1.2 ms after the step
+T_END_SPIKE = T_STEP + 1.3e-3
+TAU_WINDOW = (0.1e-3, 1.2e-3)
 # the mode changes while recording: wide to spike at T_UP, back at T_DOWN, each a re-run of
 # SETTLE, RELEASE and SOFT (about 147 us)
 T_UP = 260e-6

@@ -28,7 +28,7 @@ xci8 s vi sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 xci9 s vi sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 xsettle vdd vss park fs_r fs_c fs_m out el s vi vref vbp juramp_settle
 * R_hp: the spike mode's element across R_eq while hp_on is high
-xhp vdd vss vbp en hp_on out s vref juramp_hp
+xhp vdd vss vbp enb hp_on out s vref juramp_hp
 * stability probes (Tian's method): vprobe_L's '+' terminal on the driving side, iprobe_L injects
 * into that same node
 vprobe_a1 a1o out dc 0

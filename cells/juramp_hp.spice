@@ -26,7 +26,7 @@ cw_m m vss 1f
 cw_g g vss 1f
 .ends juramp_hp_section
 
-.subckt juramp_hp vdd vss vbp en hp_on out s vref
+.subckt juramp_hp vdd vss vbp enb hp_on out s vref
 
 * hp_on inverter
 xmi1 hp_on_b hp_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -83,17 +83,20 @@ xrs2 gr line vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.
 xrs3 gr line vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrs4 gr line vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdr vss gr sky130_fd_pr__model__parasitic__diode_ps2nw area=30 perim=30
-xpu line en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * the replica's current through a diode, copied into the line, which the i_ref stack pulls down:
 * the line integrates their difference, the loop's one slow node
 xrd rd rd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xre line rd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xre li rd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* power-down opens the loop here, so the line holds its level on its sources' gates and the
+* sections stay biased, as they must be when ready rises (a restart from a parked line took
+* milliseconds). the followers then draw 2.6 nA each at ff_hot
+xsw li enb line vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * i_ref
-* ten bias-line units in series carry 1/10 of its 0.5 uA; ten units to three in series divide that
-* by 30, 1.7 nA. units of one size keep the ratios exact in weak inversion at every corner.
+* ten bias-line units in series carry 1/10 of its 0.5 uA; seven units to four in series divide that
+* by 28, 1.8 nA. units of one size keep the ratios exact in weak inversion at every corner.
 * it runs in both modes, so the spike mode's bias is in place whenever the t-switch closes. vbp at
-* vdd turns it off in power-down, where xpu parks the followers' line at vdd
+* vdd turns it off in power-down
 xmp1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp2 p2 vbp p1 vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp3 p3 vbp p2 vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -111,12 +114,10 @@ xmd4 id id vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 
 xmd5 id id vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmd6 id id vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmd7 id id vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmd8 id id vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmd9 id id vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmd10 id id vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc1 line id c1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc2 c1 id c2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmc3 c2 id vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc3 c2 id c3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc4 c3 id vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * lead across the chain
 * each section's nodes carry several fF to the substrate, so the chain is an rc line whose current
@@ -141,6 +142,7 @@ cw_c c vss 2f
 cw_t t vss 2f
 cw_gr gr vss 3f
 cw_rd rd vss 2f
+cw_li li vss 1f
 cw_line line vss 10f
 cw_id id vss 1f
 cw_hb hp_on_b vss 3f

@@ -55,6 +55,31 @@ CHARACTERISTICS = [
     ("model gain error", "model against transistors, 1 kHz", ["model_gain"], None),
 ]
 
+# the spike mode (hp high), and the wide mode's tone figures beside it
+SPIKE_CHARACTERISTICS = [
+    ("lower -3 dB frequency", "against the 1 kHz gain, with 30 mismatch samples at tt", ["spike_f_low", "spike_f_low_mismatch"],
+     None),
+    ("mid-band gain", "1 kHz, tissue to out", ["spike_gain"], None),
+    ("upper -3 dB frequency", "against the 1 kHz gain", ["spike_f_high"], None),
+    ("input-referred noise", "300 Hz to 10 kHz, electrode's 5 kohm included", ["spike_noise"], None),
+    ("R_hp", "the element alone, at rest", ["hp.hp_r_gohm"], None),
+    ("R_hp linearity", "current against V / R_hp to -/+ 0.3 V, the element alone", ["hp_linearity"], None),
+    ("output offset, untrimmed", "out - vref", ["offset_spike.spike_offset_mv"], None),
+    ("out shift per fA into S", "magnitude", ["spike_leak"], None),
+    ("servo phase margin", "recording", ["pm_servo_spike"], None),
+    ("wake-up time", "pd release to out within 5 mV of its DC level, fs_count 80", ["spike_wakeup"], None),
+    ("wake-up error", "residual plus 3 sigma of the frozen-noise estimate", ["spike_wakeup_noise"], None),
+    ("step decay after ready", "time constant of a 100 uV tissue step", ["spike_ready_tau"], None),
+    ("out at ready after a mode change", "hp toggled while recording, both ways, against V_DC", ["hp_change"], None),
+    ("out's excursion over a tone", "5 mV 10 Hz, 1 mV 50 Hz or 2.5 mV 100 Hz, with spikes", ["spike_tone_range"], None),
+    ("out's mean shift over a tone", "the same tones, against spikes alone", ["spike_tone_shift"], None),
+    ("spike gain change over a tone", "the same tones, against spikes alone", ["spike_tone_gain"], None),
+    ("output mean shift, fast large swing", "1 kHz, 0.3 V at out, against rest, with 30 mismatch samples at tt",
+     ["spike_dc_walk", "spike_dc_walk_mismatch"], None),
+    ("wide mode: out's mean shift", "1 mV at 50 Hz at the tissue", ["wide_tone_50hz"], None),
+    ("wide mode: out's mean shift", "2.5 mV at 100 Hz at the tissue", ["wide_tone_100hz"], None),
+]
+
 INTERNAL_CHECKS = [
     ("pm_main", "main amplifier's capacitive-feedback loop, recording"),
     ("pm_follow", "main amplifier as a unity follower, SETTLE"),
@@ -232,9 +257,9 @@ def table(values, corners=CORNERS, only_measured=False, specs=None):
     return summary_table(values, rows_by_name, corners, only_measured)
 
 
-def characteristics_table(values, specs, run_dir):
+def characteristics_table(values, specs, run_dir, items=None):
     out = ["| parameter | condition | min | typ | max | unit | limit | source | bench |", "|---" * 9 + "|"]
-    for parameter, condition, sources, typ_figure in CHARACTERISTICS:
+    for parameter, condition, sources, typ_figure in (CHARACTERISTICS if items is None else items):
         low, typ, high, netlists = spread(values, run_dir, sources, typ_figure)
         row = specs.get(sources[0])
         unit = row.get("unit", "") if row else UNITS.get(sources[0], "")
@@ -249,6 +274,8 @@ UNITS = {
     "wakeup.wakeup_tau_m_us": "us",
     "offset.shift_s_mv_per_fa": "mV/fA",
     "offset.shift_x_mv_per_fa": "mV/fA",
+    "hp.hp_r_gohm": "GOhm",
+    "offset_spike.spike_offset_mv": "mV",
 }
 
 
@@ -284,6 +311,10 @@ def main():
         replace(ROOT / "doc/datasheet.md", "characteristics",
                 f"{note} Min and max are taken over the three corners and their mismatch samples, typ is "
                 f"the tt figure without mismatch.\n\n" + characteristics_table(values, specs, RUN_DIR))
+        replace(ROOT / "doc/datasheet.md", "spike",
+                f"{note} Min and max are taken over the three corners and their mismatch samples, typ is "
+                f"the tt figure without mismatch.\n\n"
+                + characteristics_table(values, specs, RUN_DIR, SPIKE_CHARACTERISTICS))
         replace(ROOT / "doc/internal-checks.md", "checks",
                 f"{note} Min and max are taken over the three corners and their mismatch samples.\n\n"
                 + checks_table(values, specs))

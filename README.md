@@ -6,7 +6,10 @@ capacitor of a capacitive-feedback amplifier with a gain of C_el/C_f ≈ 112 (41
 input-referred noise of 4.3 to 5.6 uVrms from 300 Hz to 10 kHz. Its low-frequency suppression is a
 servo, a Miller integrator through a tera-ohm pseudo-resistor that holds the output's DC level at
 vref. Its wake-up from power-down is sequenced by on-chip logic (juramp_seq) and bounded at
-150.5 us, where the servo alone would take seconds. These figures, like those below, come from
+150.5 us, where the servo alone would take seconds. A second recording mode, the spike mode (pin
+hp of the sequencer), closes a linear 8 Gohm element R_hp across the pseudo-resistor and moves the
+lower corner to 100-250 Hz, so that field potentials, motion and mains pickup are rejected before
+out. These figures, like those below, come from
 `signoff run signoff/juramp.toml` over its three corners, with the main amplifier extracted from
 its layout and the other blocks on the schematic.
 
@@ -35,10 +38,11 @@ open and listed in signoff/pending.
                      │  vref─+┤opamp │                                  │
                      └── R_eq (pseudo) ─────────────────────────────────┘
  S1: out to S via R_fs (fs_r)   S2: out to X (fs_c)   S3: out to X via R_m (fs_m)
- P1: out to vref, P2: vi to vref (park)
+ P1: out to vref, P2: vi to vref (park)   R_hp: out to S across R_eq, spike mode (hp_on)
 
- juramp_seq (clk 1 MHz, rst_n, pd, fs_count) drives en, park, fs_r, fs_c, fs_m and ready:
- OFF, BIAS (8 cycles), SETTLE (fs_count), RELEASE (4), SOFT (56), RECORD
+ juramp_seq (clk 1 MHz, rst_n, pd, hp, fs_count) drives en, park, fs_r, fs_c, fs_m, hp_on and
+ ready: OFF, BIAS (8 cycles), SETTLE (fs_count), RELEASE (4), SOFT (56), RECORD; a change of hp
+ while recording re-runs SETTLE, RELEASE and SOFT with ready low
 ```
 
 ## Results
@@ -136,7 +140,8 @@ plots (matplotlib). `make flow` places and routes the sequencer, and `make model
 | cells/juramp_opamp.spice | A2, two-stage Miller integrator op-amp, degenerated mirror, power-down clamp |
 | cells/juramp_pseudores.spice | pseudo-resistor: two diode-connected standard-Vt PMOS back to back in one well on their middle node, with the kit's n-well diode |
 | cells/juramp_bias.spice | bias lines from the 0.5 uA reference, power-down switches |
-| cells/juramp_settle.spice | fast-settle, soft and park switches (S1, S2 T-switches; S3 = R_m from a replica; P1, P2) |
+| cells/juramp_settle.spice | fast-settle, soft and park switches (S1, S2 T-switches; S3 = R_m from a replica that runs only while S3 can close; P1, P2) |
+| cells/juramp_hp.spice | the spike mode's element R_hp: sixteen follower-biased weak-inversion sections, their replica from the bias line, a lead capacitor and the T-switch onto S |
 | cells/ps2nw_diode.spice | the kit's n-well diode model, wrapped (the kit's combined models lack it) |
 | cells/juramp_channel.spice | the top: the leaves, C_f and C_I (cap_mim_m3_1), stability probes |
 | rtl/juramp_seq.sv | the wake-up sequencer (synthesisable SystemVerilog), rtl/juramp_seq_cosim.sv its d_cosim wrapper |
