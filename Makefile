@@ -71,7 +71,7 @@ corners: cosim layout
 
 # once outside CI: each block's shortest bench at the four crossings of the specification's ranges
 CROSSINGS := ff_hot_lowv,ss_cold_highv,ss_rc_low,ff_rc_high
-CROSSING_BENCHES := ac noise stab power offset psrr thd ota_ol pseudores wakeup
+CROSSING_BENCHES := ac noise stab power offset psrr thd ota_ol pseudores wakeup ac_spike noise_spike stab_spike hp
 crossings: setup cosim layout
 	-signoff sim benches/crossings/juramp_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	  -j 4 --samples 0 --out build/crossings

@@ -1,29 +1,4 @@
-"""model: the real-number model's agreement with the transistors, a command bench.
-
-signoff runs it once a corner from the project's root with SIGNOFF_HEADER, SIGNOFF_NETLIST and
-SIGNOFF_DIR. Three steps, sharing nothing with other benches:
-
-  blocks  one ngspice run of the leaf blocks side by side, each alone, on one bias cell, with the
-          simulator's ground on the reference: A1's open-loop gain and gain-bandwidth into the
-          2 pF load and C_f; A1's input capacitance with out held; the capacitance of the settle
-          network and R_f at x, and of R_eq and S1 from out to s; R_eq and R_f, R_fs and R_m as
-          small-signal resistances in the RECORD, SETTLE and SOFT states; A2's offset as a
-          follower and the leakage into s; A1's output swing; the kit's MIM values for the
-          design's C_f unit (18.55 x 18.55 um) and C_I (nine 28.7 x 28.7 um units); R_hp with
-          hp_on high, at rest and its coupling from out to s at 1 kHz
-  model   writes those as the model's parameters and runs model/juramp_tone_tb.sv in Icarus in
-          wide and in spike mode: a 1 kHz tone after one wake-up; the gain is the least-squares
-          amplitude of out over that of the tissue
-  spice   the channel's own gain at 1 kHz, recording state, from the tissue source through the
-          electrode (benches/rig.inc), in wide mode; in spike mode also its lower -3 dB frequency,
-          as the ac_spike bench measures it
-
-Prints the model's parameters, then for wide mode model_gain_db, spice_gain_db and gain_err_db
-(their difference in magnitude), and for spike mode spike_gain_err_db and spike_f_low_err_pct (the
-model's lower -3 dB frequency from its two first-order sections against the channel's, in percent
-of the channel's). Exits non-zero, printing no error figure, when a run fails or a figure is
-missing.
-"""
+"""model: the real-number model's agreement with the transistors in both modes, a command bench."""
 import math
 import os
 import re
@@ -372,6 +347,9 @@ def run_model(folder, params):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    # blocks: one ngspice run of the leaf blocks side by side, each alone on one bias cell, ground
+    # on the reference; model: those as the model's parameters, its 1 kHz tone in Icarus in both
+    # modes; spice: the channel's own gain, and in spike mode its lower corner as ac_spike takes it
     params = parameters(blocks(folder, vdd), vdd)
     for name, number in params.items():
         print(f"model_{name} = {number:.6g}")

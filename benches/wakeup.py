@@ -1,34 +1,5 @@
-"""wakeup: the wake-up bench, a command bench (its operating points and its d_cosim transient share no deck).
-
-signoff runs it once a corner from the project's root with SIGNOFF_HEADER (models, corner,
-options), SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR (its run folder). Three ngspice runs:
-
-  op      V_DC: out of the enabled channel, control pins at their RECORD levels, with the
-          simulator's ground on the reference (benches/rig_vref.inc) and fine tolerances; the
-          same .op with gmin ten times lower, 1e-18 S against the configured 1e-17 (design review R1);
-          |gain| at 1 kHz, recording; C_f and C_el as the models give them at the corner
-  noise   on the same rig and tolerances, the sampled-noise estimate: the rms from 1 Hz to
-          1 GHz of the charge on x that S3's opening freezes, referred to out:
-          Q_X / C_f = (C_el / C_f) v(x, el_i) + v(x, out), summed by two bench-side VCVS.
-          .noise of the SOFT state (park 0, fs_r 0, fs_c 0, fs_m 1) gives SOFT's own part;
-          .noise of the RELEASE state (fs_c 1) the charge frozen when S2 opens, which SOFT
-          bleeds away as exp(-T_soft / tau_x), with tau_x the charge's relaxation time in SOFT
-          (Q_X per current injected into x at 100 Hz, bench probe) and T_soft from the
-          transient. ngspice's devices are silent in a transient, so this is an estimate from
-          .noise.
-  tran    the sequencer in d_cosim powers the channel down from the recording state of the
-          first .op (its node voltages are the initial conditions) and wakes it: pd falls at T_PD;
-          a 100 uV tissue step at T_STEP proves it woke (design review R6)
-
-then benches/measure/wake.py's definition:
-  wakeup_us = max(fs_m's fall, out's last exit from V_DC +- 5 mV) - pd's fall.
-
-Prints wakeup_vdc_v, wakeup_gmin_shift_mv, wakeup_gain_1k, wakeup_tau_m_us (R_m C_f, from the
-SOFT state's .op), wakeup_soft_us, wakeup_tau_x_us, wakeup_noise_soft_mvrms,
-wakeup_noise_release_mvrms, wakeup_noise_est_mvrms, wakeup_us, wakeup_residual_mv, wakeup_step_gain_db
-and wakeup_residual_3sigma_mv (= |residual| + 3 x the noise estimate: the worst of most real
-wake-ups). Exits non-zero, printing no figure, when a run fails or a figure can't be found.
-"""
+"""wakeup: the wake-up from power-down in either mode, its time, residual and frozen-noise estimate, or hp
+changed while recording; a command bench."""
 import argparse
 import math
 import os
@@ -203,6 +174,11 @@ def main():
     # milliseconds
     start = initial_state(log)
 
+    # the sampled-noise estimate: the rms from 1 Hz to 1 GHz of the charge on x that S3's opening
+    # freezes, referred to out, Q_X / C_f = (C_el / C_f) v(x, el_i) + v(x, out), summed by two
+    # bench-side VCVS. .noise of the SOFT state gives SOFT's own part; .noise of the RELEASE state
+    # the charge frozen when S2 opens, which SOFT bleeds away as exp(-T_soft / tau_x). ngspice's
+    # devices are silent in a transient, so this is an estimate from .noise
     log = ngspice(folder, "wakeup_noise", deck("wakeup: frozen charge, SOFT and RELEASE states", f"""
 vsig tissue vref dc 0 ac 1
 * Q_X / C_f, summed on the bench side, and a probe that injects charge into x
@@ -255,6 +231,10 @@ print qx_release
             raise BenchError(f"wakeup_noise: out = {out:.4g} V in the {state.upper()} state's operating point, "
                              f"{(out - vdc) * 1e3:.3g} mV from V_DC: a false operating point")
 
+    # the sequencer in d_cosim powers the channel down from the recording state (the .op's node
+    # voltages are the initial conditions) and wakes it at T_PD; a 100 uV tissue step at T_STEP
+    # proves it woke (design review R6), and wake.py gives
+    # wakeup_us = max(fs_m's fall, out's last exit from V_DC +- 5 mV) - pd's fall
     seq = (ROOT / "benches/seq.inc").read_text().replace("$ROOT", str(ROOT))
     ngspice(folder, "wakeup_tran", deck("wakeup: sequencer in d_cosim wakes the channel", seq + f"""
 vpd pd_s 0 pwl(0 {{vdd}} {T_PD} {{vdd}} {T_PD + 5e-9} 0)

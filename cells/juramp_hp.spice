@@ -12,12 +12,16 @@
 * two lvt nmos back to back in one isolated p-well on their middle node m, both gates held v_b above
 * m by a pmos follower, so each section conducts as i_f tanh(v / 2 U_T) whatever its level;
 * sixteen sections keep each one within 19 mV at 0.3 V across the chain, where tanh is 5 % short
-* at 0 C. the follower is a pmos so that its threshold moves with the pair's across the corners
-* and its current, which sets how fast and how quietly it follows, stays near a nanoampere
+* at 0 C. the follower is a pmos so that its threshold moves with the pair's across the corners:
+* its current, which sets how fast and how quietly it follows, then spans 46 pA (ss_cold) to
+* 2.6 nA (ff_hot), where an nmos follower spanned 6 pA to 2.3 nA
 .subckt juramp_hp_section a b vdd vss line
+* pair: short, so that the gate capacitance that the bias line's noise drives stays small
 xma a g m m sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmb b g m m sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* follower: wide, so that at ss_cold it still slews with a 0.3 V swing at 1 kHz
 xmf vss m g g sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* its source: long, and its gate area holds the line through power-down
 xms g line vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the pair's p-well in the deep n-well, the follower's n-well
 dp m vdd pwell_diode area=6 pj=10
@@ -53,9 +57,10 @@ x16 n15 c vdd vss line juramp_hp_section
 * replica
 * sixteen of the sections' nmos from vref, gated by a copy of their follower, must draw i_ref. when
 * they draw more, the line rises, the followers' sources give less and v_b falls, so the sections
-* conduct i_f = i_ref / 16 each and r_hp = 16 x 2 U_T / i_f tracks U_T / i_ref. sixteen,
-* not four, so that the loop's own noise, which reaches every section's gate, is a quarter of i_f's. their drain sits a
-* lvt pmos v_sg below vdd, above vref at 1.7 V and 0 C, so they stay saturated
+* conduct i_f = i_ref / 16 each and r_hp = 16 x 2 U_T / i_f tracks U_T / i_ref. sixteen devices,
+* not four, so that the loop's own noise, which reaches every section's gate, is smaller against
+* i_ref. their drain sits an lvt pmos v_sg below vdd, above vref at 1.7 V and 0 C, so they stay
+* saturated
 xr1 rd gr vref vref sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xr2 rd gr vref vref sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xr3 rd gr vref vref sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
