@@ -1,15 +1,18 @@
 juramp — design review
 ======================
 
-Every finding of the reviews of the plan and of the first cut, with its failing case, its
-severity, what was done, and the run that covers it. The reviews are those of "juramp — design
-review of the plan": R1–R11 on the plan, the second review's two cases on the plan, F1–F9 on the
-first cut, R12–R17 on the revised plan; N1–N8 were found while building the second cut, the
-logic and the datasheet, and the last rows cover the model and the logic. Unless a row says otherwise, figures are
+Every finding of the reviews, with its failing case, its severity, what was done, and the run
+that covers it. The reviews are those of "juramp — design review of the plan": R1–R11 on the
+plan, the second review's two cases on the plan, F1–F9 on the first cut, R12–R17 on the revised
+plan, T1–T6 on the second cut and R18–R22 on the third revision. N1–N8 were found while building
+the second cut, the logic and the datasheet, N9–N11 while building the spike mode's element, and
+the last rows cover the model and the logic. Unless a row says otherwise, figures are
 tt / ss_cold / ff_hot from ``signoff run signoff/juramp.toml``
 with the main amplifier extracted from its layout and every other block on the schematic
-(ngspice 45, the kit's models). Severity: high breaks a binding row or the channel's function in
-silicon, medium breaks a design target or a robustness figure, low costs margin or clarity.
+(ngspice 45, the kit's models). Rows T1 to N11 give figures of ``signoff sim
+signoff/juramp.toml BENCH --corner C --samples 0`` at the corners they name, on the same
+configuration. Severity: high breaks a binding row or the channel's function in silicon, medium
+breaks a design target or a robustness figure, low costs margin or clarity.
 
 .. list-table::
    :header-rows: 1
@@ -281,6 +284,124 @@ silicon, medium breaks a design target or a robustness figure, low costs margin 
      - none needed so far
      - supply_step bench of the datasheet's configuration, 50 mV in 1 us (outside CI)
      - out moves 2.0 / 2.0 / 3.1 mV at its peak, about 20 uV at the input
+   * - T1
+     - tones near the servo's corner are rectified into out's level: at ff_hot 1 mV at 50 Hz
+       moved out's mean +35 mV and 2.5 mV at 100 Hz +86 mV
+     - medium
+     - spike mode with a linear R_hp for recordings with interference; wide mode kept as it is
+       (R22), its tone figures printed
+     - tones_spike rows spike_tone_shift, spike_tone_range and spike_tone_gain; tones_wide rows
+       wide_tone_50hz and wide_tone_100hz (printed without a limit)
+     - spike mode at tt: out's mean moves 0.54 mV against 5. Wide mode: -3.44 / -4.45 / +34.53 mV
+       at 50 Hz and -17.6 / -20.0 / +86.34 mV at 100 Hz, printed
+   * - T2
+     - nothing below f_low is rejected at tt and ss_cold: a 5 mV, 10 Hz tone swings out by
+       +-0.5 V, and spikes riding its peaks lose 4-7 dB
+     - medium
+     - spike mode, f_low 100-250 Hz
+     - tones_spike rows spike_tone_range and spike_tone_gain; spike_f_low
+     - at tt out stays within 0.162 V of vref against 0.3, and the spikes' gain changes by
+       0.05 dB against 1; spike_f_low 138 / 133 / 175 Hz
+   * - T3
+     - a wake during a field potential stores it as DC, and out leaves its range for 25 ms or more
+       at tt
+     - medium
+     - spike mode, whose servo time constant is about 1 ms
+     - wakeup_spike bench, rows spike_wakeup, spike_wakeup_noise and spike_ready_tau
+     - rows in place; no figure recorded yet outside the final signoff run
+   * - T4
+     - the channel loads vref while recording: about 195 nA per channel from R_m's replica, 12 uA
+       for 64 channels
+     - medium
+     - the replica runs only while fs_m is high, switched in the source of its mirror's output
+       device
+     - own row vref_record (power bench, ivref_record_na); wakeup at every corner
+     - 8.5e-5 / 6.9e-6 / 0.0035 nA against 10 (194.5 / 190.4 / 196.6 nA with the replica always
+       on); wakeup_us 150.51 us at every corner
+   * - T5
+     - A1's drawing is about three times its devices' area (117 x 274 um), and its pair's drains
+       are routed differently
+     - low
+     - compact redraw near 100 x 100 um, both drains routed alike, the end dummies held off
+     - juramp_ota area figure; extracted d1/d2 and inp/inn capacitances
+     - not done: the next issue's, A1's redraw
+   * - T6
+     - the design notes were a history ordered by the work, with figures that later changes made
+       stale
+     - low
+     - notes by block, each failure a short note with its cause and fix
+     - reread of the design notes
+     - the notes are ordered by block (A1, A2, the pseudo-resistor and servo, the spike mode's
+       element, the settle network and sequencer, bias, layout, model, logic); superseded figures
+       are gone. The wakeup and model benches still open with docstrings of 30 and 25 lines
+   * - R18
+     - one weak-inversion MOS as R_hp is no resistor at out's swing: linear only within +-U_T,
+       about 20 mV of mean shift at 0.3 V
+     - high
+     - a chain of sixteen sections, each two lvt NMOS whose gates a PMOS follower holds V_b above
+       their middle node, so each conducts i_f tanh(v / 2U_T)
+     - own rows hp_linearity (hp bench, the element alone) and spike_dc_walk
+     - hp_linearity 3.1 / 4.0 / 8.2 % against 10: met. spike_dc_walk 3.9 mV at tt against +-1:
+       not met (N11); the 30 mismatch samples are not yet run
+   * - R19
+     - spike-mode f_low leaves 100-250 Hz: R = n U_T / I is off by n, and an lvt diode replica at
+       picoamperes cannot saturate at ff_hot
+     - high
+     - R_hp = 16 x 2U_T / i_f against a replica loop that holds the replica saturated (lvt PMOS
+       diode and mirror above vref); i_ref 1.7 nA divided from the bias line by units of one size
+     - own row spike_f_low at every corner, and over 30 mismatch samples in the final signoff run;
+       fault_hp_slip (the T-switch on the wrong polarity)
+     - 138 / 133 / 175 Hz against 100-250: met at the corners; mismatch samples not yet run
+   * - R20
+     - spike mode is not in place when ready rises if the replica starts from zero in power-down
+     - high
+     - the element is biased in both modes, so only the T-switch follows hp_on; in power-down
+       its bias stops and restarts with BIAS, not held as the plan asked
+     - own row spike_ready_tau (wakeup_spike bench: the 100 uV step after ready decays with a
+       time constant between 0.64 and 1.59 ms)
+     - row in place; no figure recorded yet outside the final signoff run
+   * - R21
+     - hp changed while recording: a spike-to-wide change during a 5 mV, 10 Hz tone leaves out up
+       to 0.57 V off for seconds (tt) to minutes (ss_cold)
+     - high
+     - the sequencer takes hp through a two-flop synchroniser; a change in RECORD drops ready,
+       walks back to SETTLE one switch a cycle and re-runs SETTLE, RELEASE and SOFT
+     - seq bench cases (row seq_bench, tb/juramp_seq_tb.sv) and tests/cases/seq_cosim_smoke.sp in
+       d_cosim; own row hp_change (hp_change bench, the channel with the sequencer in d_cosim)
+     - seq 0 failures over 6747 checks, 0 unknowns over 8421 (``signoff sim signoff/juramp.toml
+       seq --corner tt``); hp_change 0.38 mV at tt against 5
+   * - R22
+     - no series stack meets the wide-mode tone rows and the existing rows together
+     - medium
+     - wide mode's element kept; its tone figures printed; spike mode for interference
+     - tones_wide rows at every corner (as T1); leak_drop and the gmin rows unchanged
+     - tone figures as T1; the element's rest offset in tones_wide 0.179 / 0.422 / 0.756 mV
+       against leak_drop's 2 mV
+   * - N9
+     - the spike mode's chain is an RC line: its current lags by about omega R C_total / 6, which
+       peaked the gain near 1 kHz (+1.8 dB) and cut spike-mode f_high to 6.8 kHz at ff_hot
+     - high
+     - a 34 fF MIM from out to n12, three quarters down the chain, whose remaining sections filter
+       the lead above a few kHz
+     - own rows spike_f_high and spike_gain (ac_spike bench)
+     - f_high 15.1 / 15.6 / 13.4 kHz against 10 kHz, gain 40.39 / 39.68 / 41.30 dB against 38: met
+   * - N10
+     - the replica loop's noise reached every section's gate: spike-mode noise 6.78 uVrms at
+       ff_hot against 6
+     - high
+     - more replica units (sixteen devices, four follower copies) and followers of one size
+     - own row spike_noise (noise_spike bench)
+     - 5.16 / 5.15 / 5.96 uVrms against 6: met
+   * - N11
+     - the spike mode's element rectifies a fast large swing: under 0.3 V at 1 kHz its mean
+       current equals a -3.6 / -9.3 / -0.8 mV offset, and its dc I-V has an even part of -1.5 % at
+       +-0.3 V (tt)
+     - high
+     - none yet: a longer follower source, followers ten times wider, an ideal follower source and
+       an n-well junction on m were tried, and the cause is not isolated
+     - own row spike_dc_walk (dcwalk_spike bench), pending
+     - 3.9 mV at tt against +-1: open. The tones that spike mode is for (10-100 Hz, out 0.16 V or
+       less) move out's mean by 0.54 mV at most at tt (tones_spike)
    * - model
      - the real-number model's gain drifts from the transistors, or a wiring slip in the channel
        (a second C_f unit in parallel) goes unseen
