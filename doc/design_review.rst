@@ -333,7 +333,8 @@ breaks a design target or a robustness figure, low costs margin or clarity.
      - reread of the design notes
      - the notes are ordered by block (A1, A2, the pseudo-resistor and servo, the spike mode's
        element, the settle network and sequencer, bias, layout, model, logic); superseded figures
-       are gone. The wakeup and model benches still open with docstrings of 30 and 25 lines
+       are gone. The command benches open with one line on what they measure, their steps
+       described beside the code
    * - R18
      - one weak-inversion MOS as R_hp is no resistor at out's swing: linear only within +-U_T,
        about 20 mV of mean shift at 0.3 V
@@ -355,8 +356,9 @@ breaks a design target or a robustness figure, low costs margin or clarity.
    * - R20
      - spike mode is not in place when ready rises if the replica starts from zero in power-down
      - high
-     - the element is biased in both modes, so only the T-switch follows hp_on; in power-down
-       its bias stops and restarts with BIAS, not held as the plan asked
+     - the element is biased in both modes, so only the T-switch follows hp_on; power-down opens
+       its replica loop, so its line holds the bias through power-down (the followers draw their
+       current there, ipd 58.9 nA at ff_hot against 100)
      - own row spike_ready_tau (wakeup_spike bench: the 100 uV step after ready decays with a
        time constant between 0.64 and 1.59 ms)
      - row in place; no figure recorded yet outside the final signoff run

@@ -474,10 +474,16 @@ its one slow node, so it has a single pole.
 nodes floated in wide mode, held only by junction leakage and gmin. The wide-mode gain read
 -6.6 dB at tt and ss_cold, the operating point having fallen back to a transient one. The model
 bench's wide-mode deck at ss_cold showed out at 45 mV and s at 0.59 V, and the same deck without
-the element converged with out at vref. The element is now biased in both modes, with its line
-parked at vdd in power-down, so a change of mode moves only the T-switch. Whether the bias is in
-place when ready rises after a wake is the row spike_ready_tau (the design review of the third
-revision, finding R20).
+the element converged with out at vref. The element is now biased in both modes, so a change of mode moves only the T-switch.
+
+**The bias restarted too slowly after power-down.** With the line parked at vdd in power-down, the
+replica loop had to slew the line's 7 pF at nanoamperes after each wake, which takes milliseconds:
+in the spike-mode wake-up out drifted by 7.6 mV in the 190 us after ready (wakeup_spike at tt), and
+the wake-up row found no settled output. Power-down now opens the loop at the mirror into the line
+(a switch on enb), so the line holds its level on its sources' gates and the sections stay biased,
+as the design review of the third revision asks (finding R20). The followers then draw their
+current in power-down too, and ipd at ff_hot rose from 4.9 to 58.9 nA against its 100 nA limit
+(power bench, schematic run). The first bias after the supply comes up is not simulated.
 
 **At ss_cold the replica loop railed.** A standard PMOS diode's V_SG of 0.85 V put the replica's
 drain at vref, so the loop railed, R_hp read 0.01 Gohm and wide-mode f_high 9.8 kHz. An lvt PMOS
