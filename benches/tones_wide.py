@@ -37,7 +37,8 @@ ROOT = Path.cwd()
 def deck(title, body, rigs=()):
     lines = [f"* {title}", f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
     if rigs:
-        lines.append(f".include {ROOT}/cells/juramp_channel.spice")
+        # the wide mode: rig_vref.inc takes the mode from .param hp
+        lines += [f".include {ROOT}/cells/juramp_channel.spice", ".param hp=0"]
     lines += [f".include {ROOT}/benches/{rig}" for rig in rigs]
     return "\n".join(lines + [body, ".end", ""])
 
