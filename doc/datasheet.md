@@ -227,8 +227,11 @@ from the element's rectified offset, which agrees with the transient at ff_hot w
 field potential of a few millivolts therefore costs tens of millivolts of output range in the wide
 mode, and the model's long records do not show it, because the model's pseudo-resistors are
 linear. In the spike mode the same tones, and 5 mV of motion at 10 Hz, are attenuated before out,
-and the spikes riding on them keep their gain within a tenth of a decibel (tones_spike bench).
-Recordings exposed to field potentials, motion or mains pickup should use the spike mode.
+and the spikes riding on them keep their gain within a tenth of a decibel at tt and ss_cold
+(tones_spike bench). At ff_hot the wide mode's pseudo-resistor, which stays across R_hp, still
+rectifies 2.5 mV at 100 Hz enough to move out's mean by about 6 mV and the spikes' gain by 0.6 dB;
+this is listed as open. Recordings exposed to field potentials, motion or mains pickup should use
+the spike mode.
 
 The spike mode's element rectifies a fast, large swing: a 1 kHz tone of 0.3 V at out moves out's
 mean by a few millivolts (output mean shift, fast large swing, in its table), over the 1 mV that
