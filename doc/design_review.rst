@@ -402,8 +402,25 @@ breaks a design target or a robustness figure, low costs margin or clarity.
      - none yet: a longer follower source, followers ten times wider, an ideal follower source and
        an n-well junction on m were tried, and the cause is not isolated
      - own row spike_dc_walk (dcwalk_spike bench), pending
-     - 3.9 mV at tt against +-1: open. The tones that spike mode is for (10-100 Hz, out 0.16 V or
-       less) move out's mean by 0.54 mV at most at tt (tones_spike)
+     - 4.3 / 26.1 / 2.5 mV at tt / ss_cold / ff_hot against +-1 (signoff run): open. The tones
+       that spike mode is for (10-100 Hz, out 0.16 V or less) move out's mean by 0.48 mV at tt and
+       ss_cold (tones_spike)
+   * - N12
+     - in spike mode R_eq stays across R_hp and at ff_hot is only 5.6 times it, so its
+       rectification reaches out: 2.5 mV at 100 Hz moves out's mean by 6.26 mV
+     - medium
+     - none yet: opening R_eq in spike mode with a T-switch is a change to the architecture and
+       waits for its review
+     - own row spike_tone_shift (tones_spike bench), pending; a copy of the ff_hot run without R_eq
+     - 6.26 mV at ff_hot against 5 (0.48 at tt and ss_cold); without R_eq 1.50 mV: open
+   * - N13
+     - the spike mode's frozen-noise estimate is twice the wide mode's: R_hp's thermal noise
+       integrated on C_I reaches the electrode's charge in SOFT
+     - medium
+     - none yet: SETTLE resets s 60 us before S3 opens, so the estimate from 1 Hz is pessimistic,
+       but no estimate of the noise since the reset is built
+     - own row spike_wakeup_noise (wakeup_spike bench), pending
+     - 5.67 / 7.08 / 5.77 mV at tt / ss_cold / ff_hot against 5 (signoff run): open
    * - model
      - the real-number model's gain drifts from the transistors, or a wiring slip in the channel
        (a second C_f unit in parallel) goes unseen

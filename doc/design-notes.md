@@ -502,8 +502,28 @@ the channel, spike_dc_walk (out's mean under a 1 kHz tone of 0.3 V at out, again
    part at -1.2 to -1.5 %, so the cause is neither the source nor the follower.
 
 A complementary n-well junction on m, to balance the p-well junction's C(V), made it worse
-(-13 mV). The cause is not isolated. The tones that the spike mode is for (10 to 100 Hz, out at
-0.16 V or less) move out's mean by 0.54 mV at most at tt (tones_spike).
+(-13 mV). The cause is not isolated. In the signoff run spike_dc_walk reads 4.3 / 26.1 / 2.5 mV
+at tt / ss_cold / ff_hot, and -0.87 to 12.4 mV over thirty mismatch samples at tt. The tones that
+the spike mode is for (10 to 100 Hz, out at 0.16 V or less) move out's mean by 0.48 mV at tt and
+ss_cold (tones_spike).
+
+**Open: at ff_hot R_eq still rectifies in spike mode.** 2.5 mV at 100 Hz moves out's mean by
+6.26 mV at ff_hot (limit 5) and the spikes' gain by 0.61 dB, against 0.48 mV and under 0.04 dB at
+tt and ss_cold. R_eq stays across R_hp, and at ff_hot it is only 5.6 times R_hp (50 against
+8.9 Gohm, model bench), so its rectification, which gives 86 mV of shift in the wide mode, still
+reaches out. The same run with R_eq removed from a copy of its netlist gave 1.50 mV and 0.12 dB.
+Opening R_eq in spike mode, with a T-switch like R_hp's, is a change to the architecture and waits
+for its review.
+
+**Open: the spike mode's frozen-noise estimate is twice the wide mode's.** The wakeup bench's
+estimate, from .noise of the SOFT state between 1 Hz and 1 GHz, reads 1.46 mVrms at tt against
+0.77 in the wide mode, and residual plus three sigma reaches 5.67 / 7.08 / 5.77 mV (limit 5). The
+per-device summary of the SOFT state's .noise books most of it to the chain's own devices, and a
+lower limit of 30 Hz instead of 1 Hz takes it to 0.98 mVrms: it is R_hp's thermal noise integrated
+on C_I, which in SOFT, where A1 follows at low frequency, reaches the electrode's charge as
+C_el v_vi. SETTLE ties s to out through R_fs 60 us before S3 opens, so little of that
+low-frequency part can build up before the opening, but the bench has no estimate of the noise
+since that reset. In spike mode the servo then removes what is frozen within about a millisecond.
 
 ## The settle network and the sequencer
 
