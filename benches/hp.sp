@@ -16,7 +16,7 @@ vo out_d vref dc 0
 ro out_d out 10k
 vms sh s dc 0
 vsh sh 0 {vdd/2}
-xdut vdd 0 vbp enb hp_on out s vref juramp_hp
+xdut vdd 0 vbp enb hp_on out s vref req juramp_hp
 .control
 op
 let vgr = v(xdut.gr)

@@ -157,7 +157,7 @@ xreq ps po sub juramp_pseudores
 * R_hp in spike mode, out and s held at vref
 vho ho 0 dc 0 ac 0
 vhs hs 0 dc 0
-xhp vdd sub vbp enb vdd ho hs 0 juramp_hp
+xhp vdd sub vbp enb vdd ho hs 0 hreq juramp_hp
 
 .control
 option reltol=1e-4 abstol=1e-18 vntol=1e-9

@@ -14,7 +14,7 @@ xcf el out sky130_fd_pr__cap_mim_m3_1 w=18.55 l=18.55
 * R_f: sets x's DC level; a second instance of the pseudo-resistor, its small side on x
 xrf el out vss juramp_pseudores
 * R_eq: the servo's resistance, from out into the summing node s, its small side on s
-xreq s out vss juramp_pseudores
+xreq s req vss juramp_pseudores
 * C_I = 15.0 pF: 9 units of cap_mim_m3_1 28.7 x 28.7 um (1.665 pF each), repeated, not m=;
 * f_low = (1 + C_el/C_f)/(2 pi R_eq C_I). Top plates on s, bottom plates on the driven vi.
 xci1 s vi sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
@@ -27,8 +27,8 @@ xci7 s vi sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 xci8 s vi sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 xci9 s vi sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 xsettle vdd vss park fs_r fs_c fs_m out el s vi vref vbp juramp_settle
-* R_hp: the spike mode's element across R_eq while hp_on is high
-xhp vdd vss vbp enb hp_on out s vref juramp_hp
+* R_hp: the spike mode's element in R_eq's place while hp_on is high; R_eq reaches out through it
+xhp vdd vss vbp enb hp_on out s vref req juramp_hp
 * stability probes (Tian's method): vprobe_L's '+' terminal on the driving side, iprobe_L injects
 * into that same node
 vprobe_a1 a1o out dc 0

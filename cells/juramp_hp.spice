@@ -30,7 +30,7 @@ cw_m m vss 1f
 cw_g g vss 1f
 .ends juramp_hp_section
 
-.subckt juramp_hp vdd vss vbp enb hp_on out s vref
+.subckt juramp_hp vdd vss vbp enb hp_on out s vref req
 
 * hp_on inverter
 xmi1 hp_on_b hp_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -139,6 +139,15 @@ xmt2 t hp_on_b s t sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0
 xmt3 t hp_on_b vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdt vss t sky130_fd_pr__model__parasitic__diode_ps2nw area=7.5 perim=11
 
+* R_eq's switch, out to req
+* the wide mode's pseudo-resistor leaves the servo in spike mode, where at ff_hot it is only five
+* times R_hp and its rectification of a 100 Hz field potential would reach out. req, its out-side
+* terminal, is then held at vref, where s sits, so it carries nothing; its junctions on s stay as
+* they are
+xmqn out hp_on_b req vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmqp out hp_on req vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmqc req hp_on vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * deep n-well of the sections' p-wells to the substrate
 xdn vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80
 
@@ -151,4 +160,5 @@ cw_li li vss 1f
 cw_line line vss 10f
 cw_id id vss 1f
 cw_hb hp_on_b vss 3f
+cw_req req vss 2f
 .ends juramp_hp

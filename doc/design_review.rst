@@ -274,10 +274,11 @@ breaks a design target or a robustness figure, low costs margin or clarity.
      - a large tissue signal below 1 kHz moves out's mean: the pseudo-resistors' cancellation
        (F5) was shown at 1 kHz only
      - high
-     - none yet (pending row lfp_rectification)
-     - lfp bench of the datasheet's configuration, 2.5 mV at 100 Hz for 0.3 s (outside CI)
-     - +86 mV at ff_hot (settled), -3.3 mV at tt after 0.3 s and still falling, under 0.1 mV at
-       ss_cold; +51 mV at ff_hot for 2.5 mV at 10 Hz (scratch copy): open
+     - the wide mode keeps its element (R22) and prints its tone figures; the spike mode is the
+       fix for interference (T1, N12)
+     - lfp bench of the datasheet's configuration (outside CI); tones_wide and tones_spike
+     - wide mode +86 mV at ff_hot, -17.6 mV at tt (settled, element method); spike mode 1.49 mV at
+       most (tones_spike)
    * - N8
      - a supply step reaches out (psrr covers only 1 kHz small signal)
      - medium
@@ -406,13 +407,13 @@ breaks a design target or a robustness figure, low costs margin or clarity.
        that spike mode is for (10-100 Hz, out 0.16 V or less) move out's mean by 0.48 mV at tt and
        ss_cold (tones_spike)
    * - N12
-     - in spike mode R_eq stays across R_hp and at ff_hot is only 5.6 times it, so its
-       rectification reaches out: 2.5 mV at 100 Hz moves out's mean by 6.26 mV
+     - in spike mode R_eq stayed across R_hp and at ff_hot is only 5.6 times it, so its
+       rectification reached out: 2.5 mV at 100 Hz moved out's mean by 6.26 mV
      - medium
-     - none yet: opening R_eq in spike mode with a T-switch is a change to the architecture and
-       waits for its review
-     - own row spike_tone_shift (tones_spike bench), pending; a copy of the ff_hot run without R_eq
-     - 6.26 mV at ff_hot against 5 (0.48 at tt and ss_cold); without R_eq 1.50 mV: open
+     - a transmission gate joins out to R_eq's out side only in wide mode, and an NMOS holds that
+       node at vref in spike mode; R_eq's junctions on s are unchanged (reviewed first, N14)
+     - own row spike_tone_shift (tones_spike bench)
+     - 1.49 mV at ff_hot against 5 (was 6.26), spikes' gain change 0.12 dB (was 0.61)
    * - N13
      - the spike mode's frozen-noise estimate is twice the wide mode's: R_hp's thermal noise
        integrated on C_I reaches the electrode's charge in SOFT
@@ -421,6 +422,18 @@ breaks a design target or a robustness figure, low costs margin or clarity.
        but no estimate of the noise since the reset is built
      - own row spike_wakeup_noise (wakeup_spike bench), pending
      - 5.67 / 7.08 / 5.77 mV at tt / ss_cold / ff_hot against 5 (signoff run): open
+   * - N14
+     - review of the R_eq switch, by hand analysis: spike-mode f_low falls about 15 % at ff_hot
+       without R_eq's conductance, toward the low end of 100-250 Hz with passives high and
+       mismatch; the spike-mode offset grows to (1 + R_hp / R_eq) V_os2; hp_on's timing needs the
+       sequencer's flop
+     - low
+     - f_low kept as built (145-164 Hz at the corners, 104-216 Hz over 30 tt samples); the offset is
+       a datasheet figure; hp_on is a flop output of juramp_seq, checked by the seq bench. Found
+       sound: leakage into the switched node in wide mode, the gate's and clamp's off leakage, the
+       charge injection in SETTLE, R_eq's well, power-down
+     - spike_f_low, spike_f_low_mismatch, offset_spike, seq_bench
+     - 164 Hz at ff_hot, 104-216 Hz in mismatch; spike offset -2.2 mV at ff_hot
    * - model
      - the real-number model's gain drifts from the transistors, or a wiring slip in the channel
        (a second C_f unit in parallel) goes unseen

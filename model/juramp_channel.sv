@@ -57,15 +57,15 @@ module juramp_channel #(
   localparam real k_high   = $exp(-w_high * step);
   localparam real k_fs     = $exp(-step / tau_fs);
 
-  // servo: R_eq alone, or with R_hp in parallel in spike mode
+  // servo: R_eq alone, or R_hp in spike mode, where R_eq's out side is held at vref
   real r_servo;   // from out to s
   real c_os;      // coupling from out to s
   real servo_c;   // out couples into s, and the integrator returns it through vi
   real gain, w_servo, w_low, w_soft, tau_hold;
   real k_low, k_soft, k_hold;
 
-  assign r_servo  = hp ? r_eq * r_hp / (r_eq + r_hp) : r_eq;
-  assign c_os     = hp ? c_c + c_hp : c_c;
+  assign r_servo  = hp ? r_hp : r_eq;
+  assign c_os     = hp ? c_hp : c_c;
   assign servo_c  = 1.0 + gain_vi * c_os / c_i;
   assign gain     = (c_el / c_fb) / loss / servo_c;
   assign w_servo  = gain_vi / (r_servo * c_i * servo_c);

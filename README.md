@@ -7,7 +7,7 @@ input-referred noise of 4.3 to 5.6 uVrms from 300 Hz to 10 kHz. Its low-frequenc
 servo, a Miller integrator through a tera-ohm pseudo-resistor that holds the output's DC level at
 vref. Its wake-up from power-down is sequenced by on-chip logic (juramp_seq) and bounded at
 150.5 us, where the servo alone would take seconds. A second recording mode, the spike mode (pin
-hp of the sequencer), closes a linear 8 Gohm element R_hp across the pseudo-resistor and moves the
+hp of the sequencer), puts a linear 8 Gohm element R_hp in the pseudo-resistor's place and moves the
 lower corner to 100-250 Hz, so that field potentials, motion and mains pickup are rejected before
 out. These figures, like those below, come from
 `signoff run signoff/juramp.toml` over its three corners, with the main amplifier extracted from
@@ -38,7 +38,7 @@ open and listed in signoff/pending.
                      │  vref─+┤opamp │                                  │
                      └── R_eq (pseudo) ─────────────────────────────────┘
  S1: out to S via R_fs (fs_r)   S2: out to X (fs_c)   S3: out to X via R_m (fs_m)
- P1: out to vref, P2: vi to vref (park)   R_hp: out to S across R_eq, spike mode (hp_on)
+ P1: out to vref, P2: vi to vref (park)   R_hp: out to S in R_eq's place, spike mode (hp_on)
 
  juramp_seq (clk 1 MHz, rst_n, pd, hp, fs_count) drives en, park, fs_r, fs_c, fs_m, hp_on and
  ready: OFF, BIAS (8 cycles), SETTLE (fs_count), RELEASE (4), SOFT (56), RECORD; a change of hp

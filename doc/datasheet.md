@@ -12,7 +12,7 @@ channel from power-down in a fixed, bounded sequence of switch states that ends 
 The channel records in one of two modes, chosen on the sequencer's pin hp. In the wide mode (hp
 low), the specification's configuration, the servo's only resistance is the pseudo-resistor, and
 the passband reaches down to fractions of a hertz. In the spike mode (hp high) a linear element
-R_hp of about 8 Gohm closes in parallel with it and places the lower corner between 100 and 250 Hz
+R_hp of about 8 Gohm takes its place and puts the lower corner between 100 and 250 Hz
 at every corner, so field potentials, motion and mains pickup are rejected before out while
 spikes pass.
 
@@ -66,7 +66,7 @@ The channel (cells/juramp_channel.spice, subcircuit juramp_channel):
 | fs_r | input | 0 or vdd | 1 closes S1, the servo through R_fs |
 | fs_c | input | 0 or vdd | 1 closes S2, A1 as a unity follower |
 | fs_m | input | 0 or vdd | 1 closes S3, R_m across C_f |
-| hp_on | input | 0 or vdd | 1 closes R_hp across R_eq, the spike mode |
+| hp_on | input | 0 or vdd | 1 closes R_hp from out to S and holds R_eq's out side at vref, the spike mode |
 
 The sequencer (rtl/juramp_seq.sv, module juramp_seq, sky130 standard cells):
 
@@ -251,10 +251,9 @@ field potential of a few millivolts therefore costs tens of millivolts of output
 mode, and the model's long records do not show it, because the model's pseudo-resistors are
 linear. In the spike mode the same tones, and 5 mV of motion at 10 Hz, are attenuated before out,
 and the spikes riding on them keep their gain within a tenth of a decibel at tt and ss_cold
-(tones_spike bench). At ff_hot the wide mode's pseudo-resistor, which stays across R_hp, still
-rectifies 2.5 mV at 100 Hz enough to move out's mean by about 6 mV and the spikes' gain by 0.6 dB;
-this is listed as open. Recordings exposed to field potentials, motion or mains pickup should use
-the spike mode.
+(tones_spike bench), and within 0.15 dB at ff_hot. The wide mode's pseudo-resistor leaves the
+servo in spike mode, its out side held at vref, so its rectification does not reach out.
+Recordings exposed to field potentials, motion or mains pickup should use the spike mode.
 
 The spike mode's element rectifies a fast, large swing: a 1 kHz tone of 0.3 V at out moves out's
 mean by a few millivolts (output mean shift, fast large swing, in its table), over the 1 mV that

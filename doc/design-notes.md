@@ -372,8 +372,8 @@ Open: wide mode rectifies a large tone below 1 kHz, and no row limits it. The da
 -17.6 mV above replaces. Scratch copies at ff_hot read +51 mV for 2.5 mV at 10 Hz and +4.7 mV,
 still moving, for 1 mV at 10 Hz. No series stack meets these and the rest rows together (the design
 review of the third revision, finding R22), so wide mode keeps its element, its tone figures are
-printed without a limit, and spike mode is the answer to interference. The item stays in the
-pending list (lfp_rectification).
+printed without a limit, and spike mode is the answer to interference. The pending row
+lfp_rectification left the list once the spike-mode tone rows held at every corner.
 
 **ngspice's meas avg read the rectified current with the wrong sign.** The element's capacitive
 current is about a thousand times its rectified one, and meas avg stops at the last time point
@@ -507,13 +507,16 @@ at tt / ss_cold / ff_hot, and -0.87 to 12.4 mV over thirty mismatch samples at t
 the spike mode is for (10 to 100 Hz, out at 0.16 V or less) move out's mean by 0.48 mV at tt and
 ss_cold (tones_spike).
 
-**Open: at ff_hot R_eq still rectifies in spike mode.** 2.5 mV at 100 Hz moves out's mean by
-6.26 mV at ff_hot (limit 5) and the spikes' gain by 0.61 dB, against 0.48 mV and under 0.04 dB at
-tt and ss_cold. R_eq stays across R_hp, and at ff_hot it is only 5.6 times R_hp (50 against
-8.9 Gohm, model bench), so its rectification, which gives 86 mV of shift in the wide mode, still
-reaches out. The same run with R_eq removed from a copy of its netlist gave 1.50 mV and 0.12 dB.
-Opening R_eq in spike mode, with a T-switch like R_hp's, is a change to the architecture and waits
-for its review.
+**At ff_hot R_eq rectified in spike mode.** With R_eq left across R_hp, 2.5 mV at 100 Hz moved
+out's mean by 6.26 mV at ff_hot (limit 5) and the spikes' gain by 0.61 dB, against 0.48 mV and
+under 0.04 dB at tt and ss_cold. At ff_hot R_eq is only 5.6 times R_hp (50 against 8.9 Gohm,
+model bench), so its rectification, which gives 86 mV of shift in the wide mode, still reached out.
+A transmission gate now joins out to R_eq's out side only in wide mode, and an NMOS holds that node
+at vref in spike mode (juramp_hp, reviewed before it was built: the design review table, N12 and
+N14). R_eq's junctions on s are unchanged, and the wide mode's rows moved by under 0.5 %. The shift
+is now 1.49 mV at ff_hot and the gain change 0.12 dB. The spike mode's f_low at ff_hot fell from
+187 to 164 Hz, since R_eq no longer adds its conductance, which narrows the spread over the corners
+to 145 to 164 Hz.
 
 **Open: the spike mode's frozen-noise estimate is twice the wide mode's.** The wakeup bench's
 estimate, from .noise of the SOFT state between 1 Hz and 1 GHz, reads 1.46 mVrms at tt against

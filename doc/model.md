@@ -5,7 +5,7 @@ simulations and for records too long for the transistors. It runs in Icarus 13. 
 signal, taken against vref, passes an upper pole, the closed-loop gain of the capacitive-feedback
 amplifier and one high-pass section, in which the servo (R_eq and C_I) and R_f across C_f return
 out to its level together, and out is clipped to the amplifier's swing. In spike mode the
-spike mode's element R_hp joins R_eq, which moves that section's corner to 100 to 250 Hz. The
+spike mode's element R_hp takes R_eq's place, which moves that section's corner to 100 to 250 Hz. The
 wake-up modes follow the sequencer's outputs. Every first-order section is updated once per internal time step (0.25 us by default) with its exact
 exponential decay, the input being held over the step.
 
@@ -45,11 +45,11 @@ w_f = 1 / (R_f C_fb), far below w_low; the model leaves it out.
 
 ### Spike mode
 
-With hp = 1, R_hp lies across R_eq from out to s, and its coupling from out to s adds to C_c. The
-servo's resistance and coupling become
+With hp = 1, R_hp joins out to s and R_eq's out side is held at vref, so R_hp and its coupling
+from out to s take the places of R_eq and C_c:
 
-    R_servo = R_eq R_hp / (R_eq + R_hp)            R_eq alone in wide mode
-    C_os    = C_c + C_hp                           C_c alone in wide mode
+    R_servo = R_hp                                 R_eq in wide mode
+    C_os    = C_hp                                 C_c in wide mode
 
 and they take the places of R_eq and C_c in G and w_servo:
 
@@ -138,32 +138,27 @@ at w_low and its upper pole at w_high, which the tone run prints, give the frequ
 model's gain is 3 dB below its gain at 1 kHz in closed form (the smaller root of a quadratic in
 f squared). No model sweep is run.
 
-Figures from `signoff sim signoff/juramp.toml model --corner CORNER --samples 0`, A1 extracted,
-the other blocks schematic:
+Figures from `signoff sim signoff/juramp.toml model --corner tt,ss_cold,ff_hot --samples 0`, A1
+extracted, the other blocks schematic:
 
 | figure | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|
-| r_hp | 7.731 | 8.110 | 7.638 | GΩ |
-| c_hp | 2.52 | 4.88 | -3.36 | fF |
-| wide mode: model gain at 1 kHz | 40.648 | no figure | 41.624 | dB |
-| wide mode: transistor gain at 1 kHz | 40.61 | no figure | 41.598 | dB |
-| gain_err_db | 0.039 | no figure | 0.026 | dB |
+| r_hp | 7.458 | 6.555 | 8.857 | GΩ |
+| c_hp | 3.52 | -0.20 | 3.40 | fF |
+| wide mode: model gain at 1 kHz | 40.648 | 39.695 | 41.624 | dB |
+| wide mode: transistor gain at 1 kHz | 40.605 | 39.656 | 41.598 | dB |
+| gain_err_db | 0.043 | 0.039 | 0.026 | dB |
 | wide mode: model f_low (w_low / 2 pi) | 0.268 | 0.0059 | 34.9 | Hz |
 | model f_high | 14078 | 15670 | 12143 | Hz |
-| spike mode: model gain at 1 kHz | 40.391 | 39.392 | 41.668 | dB |
-| spike mode: transistor gain at 1 kHz | 40.435 | 39.414 | 41.821 | dB |
-| spike_gain_err_db | 0.045 | 0.021 | 0.153 | dB |
-| spike mode: model w_low / 2 pi | 149.7 | 112.7 | 237.3 | Hz |
-| spike mode: model f_low, 3 dB below 1 kHz | 146.1 | 111.1 | 224.1 | Hz |
-| spike mode: transistor f_low | 142.3 | 109.0 | 225.4 | Hz |
-| spike_f_low_err_pct | 2.64 | 1.90 | 0.56 | % |
+| spike mode: model gain at 1 kHz | 40.587 | 39.840 | 41.546 | dB |
+| spike mode: transistor gain at 1 kHz | 40.521 | 39.778 | 41.460 | dB |
+| spike_gain_err_db | 0.061 | 0.048 | 0.071 | dB |
+| spike mode: model f_low, 3 dB below 1 kHz | 156.3 | 145.5 | 171.2 | Hz |
+| spike mode: transistor f_low | 151.1 | 145.5 | 164.0 | Hz |
+| spike_f_low_err_pct | 0.76 | 2.17 | 1.04 | % |
 
-At ss_cold the bench prints no figure. The transistor channel's operating point in wide mode
-converges there only through the transient fallback, with out at 45 mV and s at 0.59 V, and the
-bench stops on it. The ac bench reads a gain of -6.6 dB at ss_cold for the same reason; the cause
-is R_hp's floating chain in wide mode (design notes). The ss_cold spike-mode figures in the table
-come from the same run's parameters and spike-mode tone record, with the bench's spike-mode deck
-and its functions run on them by hand after the bench stopped.
+C_hp changes sign with the corner, because the element's chain lags and its lead capacitor partly
+makes up for it.
 
 With the planted fault fault_wiring_slip applied to a copy of the project, the same command at tt
 read a transistor gain of 34.785 dB and gain_err_db = 5.864 dB (before the spike mode).
