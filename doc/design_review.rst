@@ -421,7 +421,7 @@ breaks a design target or a robustness figure, low costs margin or clarity.
      - none yet: SETTLE resets s 60 us before S3 opens, so the estimate from 1 Hz is pessimistic,
        but no estimate of the noise since the reset is built
      - own row spike_wakeup_noise (wakeup_spike bench), pending
-     - 5.67 / 7.08 / 5.77 mV at tt / ss_cold / ff_hot against 5 (signoff run): open
+     - 5.69 / 7.13 / 6.15 mV at tt / ss_cold / ff_hot against 5 (signoff run): open
    * - N14
      - review of the R_eq switch, by hand analysis: spike-mode f_low falls about 15 % at ff_hot
        without R_eq's conductance, toward the low end of 100-250 Hz with passives high and

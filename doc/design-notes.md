@@ -520,7 +520,7 @@ to 145 to 164 Hz.
 
 **Open: the spike mode's frozen-noise estimate is twice the wide mode's.** The wakeup bench's
 estimate, from .noise of the SOFT state between 1 Hz and 1 GHz, reads 1.46 mVrms at tt against
-0.77 in the wide mode, and residual plus three sigma reaches 5.67 / 7.08 / 5.77 mV (limit 5). The
+0.77 in the wide mode, and residual plus three sigma reaches 5.69 / 7.13 / 6.15 mV (limit 5). The
 per-device summary of the SOFT state's .noise books most of it to the chain's own devices, and a
 lower limit of 30 Hz instead of 1 Hz takes it to 0.98 mVrms: it is R_hp's thermal noise integrated
 on C_I, which in SOFT, where A1 follows at low frequency, reaches the electrode's charge as
