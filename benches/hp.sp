@@ -19,12 +19,9 @@ vsh sh 0 {vdd/2}
 xdut vdd 0 vbp enb hp_on out s vref req juramp_hp
 .control
 op
-let vgr = v(xdut.gr)
 let vb = v(xdut.gr) - v(vref)
 print vb
-print v(xdut.line) v(xdut.gr) v(xdut.rd) v(xdut.id) v(vbp) v(xdut.x1.g)-v(xdut.x1.m) v(xdut.x8.g)-v(xdut.x8.m) @m.xdut.x8.xmf.msky130_fd_pr__pfet_01v8_lvt[id]
 
-print @m.xdut.xmc1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xr1.msky130_fd_pr__nfet_01v8_lvt[id]
 dc vo -0.3 0.3 5m
 let ie = -i(vms)
 let vv = v(out) - v(s)

@@ -152,6 +152,22 @@ xmqc req hp_on vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=
 xdn vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80
 
 * estimated wire loads
+* each chain node is a short wire between two sections' p-wells
+cw_n1 n1 vss 0.5f
+cw_n2 n2 vss 0.5f
+cw_n3 n3 vss 0.5f
+cw_n4 n4 vss 0.5f
+cw_n5 n5 vss 0.5f
+cw_n6 n6 vss 0.5f
+cw_n7 n7 vss 0.5f
+cw_n8 n8 vss 0.5f
+cw_n9 n9 vss 0.5f
+cw_n10 n10 vss 0.5f
+cw_n11 n11 vss 0.5f
+cw_n12 n12 vss 0.5f
+cw_n13 n13 vss 0.5f
+cw_n14 n14 vss 0.5f
+cw_n15 n15 vss 0.5f
 cw_c c vss 2f
 cw_t t vss 2f
 cw_gr gr vss 3f

@@ -293,7 +293,7 @@ breaks a design target or a robustness figure, low costs margin or clarity.
        (R22), its tone figures printed
      - tones_spike rows spike_tone_shift, spike_tone_range and spike_tone_gain; tones_wide rows
        wide_tone_50hz and wide_tone_100hz (printed without a limit)
-     - spike mode at tt: out's mean moves 0.54 mV against 5. Wide mode: -3.44 / -4.45 / +34.53 mV
+     - signoff run: spike mode, out's mean moves 0.48 / 0.48 / 1.49 mV against 5. Wide mode: -3.44 / -4.45 / +34.53 mV
        at 50 Hz and -17.6 / -20.0 / +86.34 mV at 100 Hz, printed
    * - T2
      - nothing below f_low is rejected at tt and ss_cold: a 5 mV, 10 Hz tone swings out by
@@ -301,15 +301,16 @@ breaks a design target or a robustness figure, low costs margin or clarity.
      - medium
      - spike mode, f_low 100-250 Hz
      - tones_spike rows spike_tone_range and spike_tone_gain; spike_f_low
-     - at tt out stays within 0.162 V of vref against 0.3, and the spikes' gain changes by
-       0.05 dB against 1; spike_f_low 138 / 133 / 175 Hz
+     - signoff run: out stays within 0.161 V of vref against 0.3, and the spikes' gain changes by
+       0.12 dB at most against 1; spike_f_low 151 / 145 / 164 Hz
    * - T3
      - a wake during a field potential stores it as DC, and out leaves its range for 25 ms or more
        at tt
      - medium
      - spike mode, whose servo time constant is about 1 ms
      - wakeup_spike bench, rows spike_wakeup, spike_wakeup_noise and spike_ready_tau
-     - rows in place; no figure recorded yet outside the final signoff run
+     - signoff run: spike_wakeup 150.5 us and spike_ready_tau 0.98-1.08 ms at every corner (met);
+       spike_wakeup_noise 5.69 / 7.13 / 6.15 mV against 5 (open, N13)
    * - T4
      - the channel loads vref while recording: about 195 nA per channel from R_m's replica, 12 uA
        for 64 channels
@@ -343,26 +344,27 @@ breaks a design target or a robustness figure, low costs margin or clarity.
      - a chain of sixteen sections, each two lvt NMOS whose gates a PMOS follower holds V_b above
        their middle node, so each conducts i_f tanh(v / 2U_T)
      - own rows hp_linearity (hp bench, the element alone) and spike_dc_walk
-     - hp_linearity 3.1 / 4.0 / 8.2 % against 10: met. spike_dc_walk 3.9 mV at tt against +-1:
-       not met (N11); the 30 mismatch samples are not yet run
+     - signoff run: hp_linearity 3.1 / 4.0 / 7.5 % against 10, met. spike_dc_walk 4.35 / 26.2 /
+       2.67 mV against +-1, and -0.85 to 12.5 mV over 30 tt samples: not met (N11)
    * - R19
      - spike-mode f_low leaves 100-250 Hz: R = n U_T / I is off by n, and an lvt diode replica at
        picoamperes cannot saturate at ff_hot
      - high
      - R_hp = 16 x 2U_T / i_f against a replica loop that holds the replica saturated (lvt PMOS
-       diode and mirror above vref); i_ref 1.7 nA divided from the bias line by units of one size
+       diode and mirror above vref); i_ref 1.8 nA divided from the bias line by units of one size
      - own row spike_f_low at every corner, and over 30 mismatch samples in the final signoff run;
        fault_hp_slip (the T-switch on the wrong polarity)
-     - 138 / 133 / 175 Hz against 100-250: met at the corners; mismatch samples not yet run
+     - signoff run: 151 / 145 / 164 Hz, 104-216 Hz over 30 tt samples, and 106-236 Hz at the
+       four crossings (make crossings) against 100-250: met; fault_hp_slip caught (0.25 Hz)
    * - R20
      - spike mode is not in place when ready rises if the replica starts from zero in power-down
      - high
      - the element is biased in both modes, so only the T-switch follows hp_on; power-down opens
        its replica loop, so its line holds the bias through power-down (the followers draw their
-       current there, ipd 58.9 nA at ff_hot against 100)
+       current there, ipd 62.6 nA at ff_hot against 100)
      - own row spike_ready_tau (wakeup_spike bench: the 100 uV step after ready decays with a
        time constant between 0.64 and 1.59 ms)
-     - row in place; no figure recorded yet outside the final signoff run
+     - signoff run: 0.98 / 1.08 / 1.05 ms against 0.64-1.59 ms: met
    * - R21
      - hp changed while recording: a spike-to-wide change during a 5 mV, 10 Hz tone leaves out up
        to 0.57 V off for seconds (tt) to minutes (ss_cold)

@@ -413,24 +413,26 @@ line at vdd.
 | out | the channel's output, the chain's first section |
 | s | the summing node, through the T-switch |
 | hp_on | high closes the T-switch (spike mode) |
-| en | low parks the followers' line at vdd |
+| enb | high (power-down) opens the replica loop, so the line holds the bias |
+| req | R_eq's out side: joined to out in wide mode, held at vref in spike mode |
 | vbp | the bias line, source of i_ref |
 | vref | the replica's source, and the T-switch's middle node while off |
 | vdd, vss | supplies, the deep n-well on vdd |
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| hp.hp_r_gohm | 8.06 | 7.09 | 9.62 |
-| hp.hp_linearity_pct (limit 10) | 3.1 | 4.0 | 8.2 |
-| ac_spike.spike_f_low_hz (100 to 250) | 138 | 133 | 175 |
-| ac_spike.spike_gain_db | 40.39 | 39.68 | 41.30 |
-| ac_spike.spike_f_high_hz | 15.1e3 | 15.6e3 | 13.4e3 |
-| noise_spike.spike_noise_uvrms (limit 6) | 5.16 | 5.15 | 5.96 |
+| hp.hp_r_gohm | 7.45 | 6.55 | 8.85 |
+| hp.hp_linearity_pct (limit 10) | 3.1 | 4.0 | 7.5 |
+| ac_spike.spike_f_low_hz (100 to 250) | 151 | 145 | 164 |
+| ac_spike.spike_gain_db | 40.52 | 39.78 | 41.46 |
+| ac_spike.spike_f_high_hz | 14.95e3 | 15.49e3 | 13.20e3 |
+| noise_spike.spike_noise_uvrms (limit 6) | 5.16 | 5.16 | 5.97 |
 
-The figures come from `signoff sim signoff/juramp.toml BENCH --corner C --samples 0`. pm_servo_spike
-is about 91 deg, spike_leak about 0.007 mV per fA, and hp_change 0.38 mV at tt. In tones_spike at
-tt out stays within 0.162 V of vref, its mean moves 0.54 mV, and the spikes' gain changes by
-0.05 dB.
+The figures come from `signoff run signoff/juramp.toml` with R_eq's switch in place, before the
+chain's nodes got their 0.5 fF wire loads (`signoff sim` of ac_spike and noise_spike afterwards
+moved them by under 1.2 %). pm_servo_spike is 90.7 to 92.6 deg, spike_leak at most 0.0089 mV per
+fA, and hp_change at most 1.58 mV. In tones_spike out stays within 0.161 V of vref, its mean moves
+1.49 mV at most, and the spikes' gain changes by 0.12 dB at most.
 
 **The first cut's replica error swamped i_ref.** The first cut was a PMOS chain with NMOS
 followers in isolated p-wells, replica PMOS diodes from vref, and the replica follower's current
@@ -467,7 +469,7 @@ gain was I_0 / I_line, about 60, with the line's pole at 2 kHz (tt) to 66 Hz (ff
 cause was the PMOS chain devices with NMOS followers, whose follower current spread from 6.4 pA at
 ff_hot to 2.3 nA at ss_cold, because the thresholds of the two kinds do not move together. The
 chain devices are now NMOS in isolated p-wells with PMOS followers, whose lvt thresholds move
-together (the current then spreads from about 20 pA to 2 nA), and the loop integrates on the line,
+together (the follower's current then spans 46 pA at ss_cold to 2.6 nA at ff_hot, hp bench, against 6 pA to 2.3 nA before), and the loop integrates on the line,
 its one slow node, so it has a single pole.
 
 **Wide mode broke with the element unbiased.** With the element biased only in spike mode, its
@@ -482,8 +484,8 @@ in the spike-mode wake-up out drifted by 7.6 mV in the 190 us after ready (wakeu
 the wake-up row found no settled output. Power-down now opens the loop at the mirror into the line
 (a switch on enb), so the line holds its level on its sources' gates and the sections stay biased,
 as the design review of the third revision asks (finding R20). The followers then draw their
-current in power-down too, and ipd at ff_hot rose from 4.9 to 58.9 nA against its 100 nA limit
-(power bench, schematic run). The first bias after the supply comes up is not simulated.
+current in power-down too, and ipd at ff_hot rose from 4.9 to 62.6 nA against its 100 nA limit
+(power bench, signoff run). The first bias after the supply comes up is not simulated.
 
 **At ss_cold the replica loop railed.** A standard PMOS diode's V_SG of 0.85 V put the replica's
 drain at vref, so the loop railed, R_hp read 0.01 Gohm and wide-mode f_high 9.8 kHz. An lvt PMOS
@@ -493,7 +495,7 @@ diode and mirror replaced it.
 equals that of a -3.6 mV offset at tt (-9.3 mV at ss_cold, -0.8 mV at ff_hot, -2.1 mV at 100 Hz
 and tt). Its dc I-V has an even part of -1.5 % at +-0.3 V (tt), which accounts for about 2.2 mV. In
 the channel, spike_dc_walk (out's mean under a 1 kHz tone of 0.3 V at out, against rest) reads
-3.9 mV at tt against the 1 mV limit. Three attempts are recorded.
+3.9 mV at tt against the 1 mV limit (before R_eq's switch). Three attempts are recorded.
 
 1. The follower's source lengthened from l = 4 to 20, against its channel-length modulation, made
    no change (-4.6 mV equivalent at tt before and after).
