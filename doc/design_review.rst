@@ -310,7 +310,7 @@ breaks a design target or a robustness figure, low costs margin or clarity.
      - spike mode, whose servo time constant is about 1 ms
      - wakeup_spike bench, rows spike_wakeup, spike_wakeup_noise and spike_ready_tau
      - signoff run: spike_wakeup 150.5 us and spike_ready_tau 0.98-1.08 ms at every corner (met);
-       spike_wakeup_noise 5.69 / 7.13 / 6.15 mV against 5 (open, N13)
+       spike_wakeup_noise 5.56 / 7.04 / 6.31 mV against 5 (open, N13)
    * - T4
      - the channel loads vref while recording: about 195 nA per channel from R_m's replica, 12 uA
        for 64 channels
@@ -344,8 +344,8 @@ breaks a design target or a robustness figure, low costs margin or clarity.
      - a chain of sixteen sections, each two lvt NMOS whose gates a PMOS follower holds V_b above
        their middle node, so each conducts i_f tanh(v / 2U_T)
      - own rows hp_linearity (hp bench, the element alone) and spike_dc_walk
-     - signoff run: hp_linearity 3.1 / 4.0 / 7.5 % against 10, met. spike_dc_walk 4.35 / 26.2 /
-       2.67 mV against +-1, and -0.85 to 12.5 mV over 30 tt samples: not met (N11)
+     - signoff run: hp_linearity 3.1 / 4.0 / 7.5 % against 10, met. spike_dc_walk 4.75 / 27.8 /
+       2.90 mV against +-1, and -0.65 to 13.8 mV over 30 tt samples: not met (N11)
    * - R19
      - spike-mode f_low leaves 100-250 Hz: R = n U_T / I is off by n, and an lvt diode replica at
        picoamperes cannot saturate at ff_hot
@@ -405,7 +405,7 @@ breaks a design target or a robustness figure, low costs margin or clarity.
      - none yet: a longer follower source, followers ten times wider, an ideal follower source and
        an n-well junction on m were tried, and the cause is not isolated
      - own row spike_dc_walk (dcwalk_spike bench), pending
-     - 4.3 / 26.1 / 2.5 mV at tt / ss_cold / ff_hot against +-1 (signoff run): open. The tones
+     - 4.75 / 27.8 / 2.90 mV at tt / ss_cold / ff_hot against +-1 (signoff run): open. The tones
        that spike mode is for (10-100 Hz, out 0.16 V or less) move out's mean by 0.48 mV at tt and
        ss_cold (tones_spike)
    * - N12
@@ -423,7 +423,7 @@ breaks a design target or a robustness figure, low costs margin or clarity.
      - none yet: SETTLE resets s 60 us before S3 opens, so the estimate from 1 Hz is pessimistic,
        but no estimate of the noise since the reset is built
      - own row spike_wakeup_noise (wakeup_spike bench), pending
-     - 5.69 / 7.13 / 6.15 mV at tt / ss_cold / ff_hot against 5 (signoff run): open
+     - 5.56 / 7.04 / 6.31 mV at tt / ss_cold / ff_hot against 5 (signoff run): open
    * - N14
      - review of the R_eq switch, by hand analysis: spike-mode f_low falls about 15 % at ff_hot
        without R_eq's conductance, toward the low end of 100-250 Hz with passives high and

@@ -429,8 +429,8 @@ line at vdd.
 | noise_spike.spike_noise_uvrms (limit 6) | 5.16 | 5.16 | 5.97 |
 
 The figures come from `signoff run signoff/juramp.toml` with R_eq's switch in place, before the
-chain's nodes got their 0.5 fF wire loads (`signoff sim` of ac_spike and noise_spike afterwards
-moved them by under 1.2 %). pm_servo_spike is 90.7 to 92.6 deg, spike_leak at most 0.0089 mV per
+chain's nodes got their 0.5 fF wire loads; the run after them moved the table's figures by under
+1.2 % (README's results are from that run). pm_servo_spike is 90.7 to 92.6 deg, spike_leak at most 0.0089 mV per
 fA, and hp_change at most 1.58 mV. In tones_spike out stays within 0.161 V of vref, its mean moves
 1.49 mV at most, and the spikes' gain changes by 0.12 dB at most.
 
@@ -504,8 +504,8 @@ the channel, spike_dc_walk (out's mean under a 1 kHz tone of 0.3 V at out, again
    part at -1.2 to -1.5 %, so the cause is neither the source nor the follower.
 
 A complementary n-well junction on m, to balance the p-well junction's C(V), made it worse
-(-13 mV). The cause is not isolated. In the signoff run spike_dc_walk reads 4.3 / 26.1 / 2.5 mV
-at tt / ss_cold / ff_hot, and -0.87 to 12.4 mV over thirty mismatch samples at tt. The tones that
+(-13 mV). The cause is not isolated. In the signoff run spike_dc_walk reads 4.75 / 27.8 / 2.90 mV
+at tt / ss_cold / ff_hot, and -0.65 to 13.8 mV over thirty mismatch samples at tt. The tones that
 the spike mode is for (10 to 100 Hz, out at 0.16 V or less) move out's mean by 0.48 mV at tt and
 ss_cold (tones_spike).
 
@@ -522,7 +522,7 @@ to 145 to 164 Hz.
 
 **Open: the spike mode's frozen-noise estimate is twice the wide mode's.** The wakeup bench's
 estimate, from .noise of the SOFT state between 1 Hz and 1 GHz, reads 1.46 mVrms at tt against
-0.77 in the wide mode, and residual plus three sigma reaches 5.69 / 7.13 / 6.15 mV (limit 5). The
+0.77 in the wide mode, and residual plus three sigma reaches 5.56 / 7.04 / 6.31 mV (limit 5). The
 per-device summary of the SOFT state's .noise books most of it to the chain's own devices, and a
 lower limit of 30 Hz instead of 1 Hz takes it to 0.98 mVrms: it is R_hp's thermal noise integrated
 on C_I, which in SOFT, where A1 follows at low frequency, reaches the electrode's charge as
