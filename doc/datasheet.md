@@ -58,7 +58,7 @@ The channel (cells/juramp_channel.spice, subcircuit juramp_channel):
 | vdd | supply | 1.7 to 1.9 V | analog supply |
 | vss | supply | 0 V | ground and substrate |
 | vref | input | vdd/2 | reference of the integrator and of the tissue (bath); draws under 10 nA in power-down |
-| ibias | input | 0.5 uA sunk by the chip's reference, about 0.7 V when enabled | bias reference; the channel supplies the current from vdd through its own diode and clamps the pin to vss in power-down |
+| ibias | input | 0.5 uA sunk by a noiseless reference of high output resistance (the benches use an ideal current source), about 0.7 V when enabled | bias reference; the channel supplies the current from vdd through its own diode and clamps the pin to vss in power-down |
 | el | input | vref -/+ 10 mV of signal | electrode, through its own capacitance |
 | out | output | vref -/+ 0.45 V for THD under 1 % | amplifier output, into the 2 pF sampling capacitor |
 | en | input | 0 or vdd | 1 biases the channel |
@@ -102,8 +102,8 @@ passives) were run once for every block and are reported in doc/crossings.md.
 ## Electrical characteristics
 
 Conditions are those above, the tissue source driving the electrode model (5 kohm in series with
-78.5 pF), vref from vdd/2 through 1 kohm with 100 pF, out into 2 pF, and the control pins through
-1 kohm with 5 ns edges. Except where the source column says otherwise, every figure comes from
+78.5 pF), vref from vdd/2 through 1 kohm with 100 pF, out into 2 pF, ibias sunk by an ideal 0.5 uA
+current source, and the control pins through 1 kohm with 5 ns edges. Except where the source column says otherwise, every figure comes from
 ngspice on the kit's models with A1 extracted from its layout (capacitances only) and the other
 blocks on the schematic, with their junction areas and estimated wire loads.
 
@@ -246,6 +246,14 @@ pseudo-resistor carries at femtoamperes and below. The kit's models have no gate
 the table gives the shift of out per femtoampere injected into S and into the electrode node X.
 At ss_cold a femtoampere into S moves out by about 0.2 V, and the silicon's leakage there is not
 known from the models.
+
+The noise and supply-rejection figures assume the ideal reference current of the conditions. The
+reference's own noise current reaches A1's input through A2's bias, and its finite output
+resistance turns supply ripple into bias current, so both add to the input-referred noise and
+reduce the supply rejection. A plain NMOS mirror as the reference (20/20 um, its gate filtered at
+1.6 Hz) fails the noise row at ff_hot and brings the supply rejection below 60 dB (a run outside
+the project's benches, not repeated here), so the chip's reference must be filtered and of high
+output resistance.
 
 A 50 mV supply step with a 1 us edge moves out by 2.0 / 2.0 / 3.1 mV at its peak (tt / ss_cold /
 ff_hot), about 20 uV referred to the input. 2 ms later out still sits 0.8 / 2.0 / -1.4 mV from its
