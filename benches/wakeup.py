@@ -31,6 +31,10 @@ T_END_CHANGE = 720e-6
 # a long power-down: T_LONG at the OFF levels from the recording state, long enough for every
 # node to reach the state that a power-down of any length leaves, then the usual wake
 T_LONG = 10.0
+# in spike mode the tissue step after a long power-down waits until 1.29 ms after ready: a bias that
+# returns slowly at the wake moves out hundreds of microseconds after ready, so the 5 mV band is
+# judged over that long
+T_STEP_LONG_SPIKE = 1.5e-3
 OP_BAND = 20e-3   # out in the SOFT and RELEASE operating points may sit this far from V_DC
 RIG_NODES = {"el", "el_i", "out", "vref", "vref_dut", "ibias", "en", "park", "fs_r", "fs_c", "fs_m", "hp_on"}
 
@@ -117,18 +121,18 @@ def recording_op(folder, hp):
     return log, figures
 
 
-def wake_transient(folder, name, hp, start):
+def wake_transient(folder, name, hp, start, t_step=T_STEP):
     """The sequencer in d_cosim powers the channel down from start (.ic lines) and wakes it at
-    T_PD; the tissue steps by 100 uV at T_STEP. Returns the time and a column getter."""
+    T_PD; the tissue steps by 100 uV at t_step. Returns the time and a column getter."""
     seq = (ROOT / "benches/seq.inc").read_text().replace("$ROOT", str(ROOT))
     ngspice(folder, name, deck("wakeup: sequencer in d_cosim wakes the channel", seq + f"""
 vpd pd_s 0 pwl(0 {{vdd}} {T_PD} {{vdd}} {T_PD + 5e-9} 0)
 rpd pd_s pd 1k
 vhp hp_s 0 {{vdd*{hp}}}
-vsig tissue vref pwl(0 0 {T_STEP} 0 {T_STEP + 1e-6} {STEP})
+vsig tissue vref pwl(0 0 {t_step} 0 {t_step + 1e-6} {STEP})
 {start}
 .control
-tran 0.1u {T_END_SPIKE if hp else T_END}
+tran 0.1u {t_step + (T_END_SPIKE if hp else T_END) - T_STEP}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.dat v(pd) v(park) v(fs_r) v(fs_c) v(fs_m) v(ready) v(out)
@@ -171,7 +175,8 @@ def last_point(path):
 def long_power_down(folder, vdd, hp):
     """The wake after a power-down of T_LONG from the recording state: its time, its residual, the
     largest distance of out from V_DC between ready and the tissue step and, in spike mode, the
-    step's decay."""
+    step's decay. In spike mode the step comes at T_STEP_LONG_SPIKE."""
+    t_step = T_STEP_LONG_SPIKE if hp else T_STEP
     log, figures = recording_op(folder, hp)
     vdc = figures["vdc_a"]
     # the control pins go to the OFF levels at t = 0, the sequencer's on pd, and stay there
@@ -194,11 +199,11 @@ meas tran hp_line_half find line_v at={T_LONG / 2:.6g}
 meas tran ivdd_pd avg i(vsupp) from={T_LONG / 2:.6g} to={T_LONG:.6g}
 meas tran ivref_pd avg i(vmref) from={T_LONG / 2:.6g} to={T_LONG:.6g}
 .endc""", rig="rig_vref.inc", hp=hp))
-    t, col = wake_transient(folder, "wakeup_long", hp, last_point(folder / "wakeup_pd.raw"))
+    t, col = wake_transient(folder, "wakeup_long", hp, last_point(folder / "wakeup_pd.raw"), t_step)
     wake_us, residual_mv, _ = wake.wake(t, col("v(pd)"), col("v(fs_m)"), col("v(out)"), vdc, vdd,
-                                        T_STEP, STEP, 20e-6, (20e-6, 60e-6))
-    t_ready = wake.first_rise(t, col("v(ready)"), vdd / 2, T_PD, T_STEP, "ready")
-    peak_mv = wake.peak(t, col("v(out)"), vdc, t_ready, T_STEP) * 1e3
+                                        t_step, STEP, 20e-6, (20e-6, 60e-6))
+    t_ready = wake.first_rise(t, col("v(ready)"), vdd / 2, T_PD, t_step, "ready")
+    peak_mv = wake.peak(t, col("v(out)"), vdc, t_ready, t_step) * 1e3
     ivdd_na, ivref_na = (abs(value(pd_log, name, "wakeup_pd")) * 1e9 for name in ("ivdd_pd", "ivref_pd"))
     figures = {
         "pd_s": T_LONG,
@@ -210,7 +215,7 @@ meas tran ivref_pd avg i(vmref) from={T_LONG / 2:.6g} to={T_LONG:.6g}
         "us": wake_us,
     }
     if hp:
-        figures["ready_tau_ms"] = wake.decay_tau(t, col("v(out)"), T_STEP + TAU_WINDOW[0], T_STEP + TAU_WINDOW[1]) * 1e3
+        figures["ready_tau_ms"] = wake.decay_tau(t, col("v(out)"), t_step + TAU_WINDOW[0], t_step + TAU_WINDOW[1]) * 1e3
     for name, figure in figures.items():
         print(f"wakeup_long_{name} = {figure:.5g}")
 

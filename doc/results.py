@@ -74,9 +74,10 @@ SPIKE_CHARACTERISTICS = [
     ("wake-up time", "pd release to out within 5 mV of its DC level, fs_count 80", ["spike_wakeup"], None),
     ("wake-up error", "residual plus 3 sigma of the frozen-noise estimate", ["spike_wakeup_noise"], None),
     ("step decay after ready", "time constant of a 100 uV tissue step", ["spike_ready_tau"], None),
-    ("wake-up time, long power-down", "as the wake-up time, after 10 s of power-down", ["spike_wakeup_long"], None),
-    ("out after ready, long power-down", "largest distance from its DC level until the test step, after 10 s of power-down",
-     ["wakeup_spike_long.wakeup_long_peak_mv"], None),
+    ("wake-up time, long power-down", "as the wake-up time, after 10 s of power-down; also each corner's transistors at 70 C, "
+     "1.7 and 1.9 V", ["spike_wakeup_long", "spike_wakeup_long_hot"], None),
+    ("out after ready, long power-down", "largest distance from its DC level from ready to the test step 1.29 ms later, "
+     "after 10 s of power-down, the same points", ["wakeup_spike_long.wakeup_long_peak_mv"], None),
     ("supply current, long power-down", "averaged over 5 to 10 s of power-down",
      ["ipd_long_spike", "wakeup_spike_long.wakeup_long_ipd_na"], None),
     ("out at ready after a mode change", "hp toggled while recording, both ways, against V_DC", ["hp_change"], None),
@@ -112,6 +113,8 @@ INTERNAL_CHECKS = [
 ]
 
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+# a row's own supply and temperature points (its "at"), run in folders such as tt_temp_70_vdd_1.7
+AT_PLACE = re.compile(r"^(" + "|".join(CORNERS) + r")(_(temp|vdd)_[-+0-9.eE]+)+$")
 
 
 class ResultsError(Exception):
@@ -178,6 +181,10 @@ def spread(values, run_dir, sources, typ_figure=None):
                 found.append(value)
                 if corner == "tt":
                     typ = value
+            bench_dir = run_dir / bench
+            for place in sorted(bench_dir.iterdir() if bench_dir.is_dir() else []):
+                if AT_PLACE.match(place.name):
+                    found.append(bench_figure(run_dir, bench, figure, place.name))
             netlists.add("schematic")
             continue
         for place, pairs in values.get(source, {}).items():

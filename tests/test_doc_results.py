@@ -82,3 +82,18 @@ def test_replace_keeps_text_around_markers(tmp_path):
     page.write_text("head\n<!-- checks:begin -->\nold\n<!-- checks:end -->\ntail\n")
     results.replace(page, "checks", "new")
     assert page.read_text() == "head\n<!-- checks:begin -->\nnew\n<!-- checks:end -->\ntail\n"
+
+
+def test_log_figures_take_in_a_rows_own_points(tmp_path):
+    write_logs(tmp_path, "wakeup_long", {"tt": "peak_mv = 1\n", "ss_cold": "peak_mv = -2\n", "ff_hot": "peak_mv = 3\n",
+                                         "tt_temp_70_vdd_1.7": "peak_mv = -6.5\n", "ss_cold_temp_70_vdd_1.9": "peak_mv = 4\n",
+                                         "tt_other": "peak_mv = 99\n"})
+    low, typ, high, _ = results.spread({}, tmp_path, ["wakeup_long.peak_mv"])
+    assert (low, typ, high) == (-6.5, 1, 4)
+
+
+def test_a_rows_own_point_without_the_figure_fails(tmp_path):
+    write_logs(tmp_path, "wakeup_long", {"tt": "peak_mv = 1\n", "ss_cold": "peak_mv = -2\n", "ff_hot": "peak_mv = 3\n",
+                                         "tt_temp_70_vdd_1.7": "garbled\n"})
+    with pytest.raises(results.ResultsError, match="prints no peak_mv"):
+        results.spread({}, tmp_path, ["wakeup_long.peak_mv"])
