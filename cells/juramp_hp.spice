@@ -34,71 +34,48 @@ cw_g g vss 1f
 .ends juramp_hp_section
 
 * power-down sink for the line
-* a pmos self-cascode whose middle node tap is set by a pair at a density ratio of 8, closed by an
-* nmos mirror, so its current follows the pmos specific current and not a threshold. the core runs
-* at twice the sink and always, so power-down entry and exit never restart it; only the output
-* copy's drain is switched. the sink's ratio to i_ref sets how far the line moves in power-down; it
-* is sized to stay within 0.94 to 1.06 of the in-circuit i_ref (2.1 to 2.2 nA) with tt, ss and ff
-* transistors at 1.7 to 1.9 V and 0 to 70 C
+* a pmos self-cascode whose middle node tap is set by a pair at a density ratio of 8, closed by a
+* 1:1:1 nmos mirror, so its current follows the pmos specific current and not a threshold. that
+* moves by 1.12x from ss_cold to ff_hot against 1.48x for nmos. the core runs always, so
+* power-down entry and exit never restart it; only the output copy's drain is switched
 .subckt juramp_hp_pdref vdd vss enb out
 
-* mirror, two 1/20 units in series a stack
-* long, for matching at the nanoamperes where it runs in weak inversion. two stacks in each core
-* branch against one in the output, so the core runs at twice the sink: at the sink's own current
-* the self-cascode took twice the gate for a spread a third wider
-xmn_mirror1_1 mirror mirror mirror1_s1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_mirror1_2 mirror1_s1 mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_mirror2_1 mirror mirror mirror2_s1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_mirror2_2 mirror2_s1 mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_scm1_1 scm_gate mirror scm1_s1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_scm1_2 scm1_s1 mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_scm2_1 scm_gate mirror scm2_s1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_scm2_2 scm2_s1 mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_ptat1_1 ptat mirror ptat1_s1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_ptat1_2 ptat1_s1 mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_ptat2_1 ptat mirror ptat2_s1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_ptat2_2 ptat2_s1 mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* mirror, two 1/20 units in series a branch
+* long, for matching at the nanoamperes where it runs in weak inversion
+xmn_mirror1 mirror mirror mirror_s1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_mirror2 mirror_s1 mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_scm1 scm_gate mirror scm_s1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_scm2 scm_s1 mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_ptat1 ptat mirror ptat_s1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_ptat2 ptat_s1 mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pair, two units in series against four in parallel
-* l = 20 puts it in moderate inversion; at l = 10 its tap hardly moved with temperature and the
-* sink fell by 18 % from 0 to 70 C at tt. no w = 1 pfet here: its long bins fail the ss models'
-* parameter check
-xmp_narrow1 ptat ptat narrow_s1 vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp_narrow2 narrow_s1 ptat vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp_wide1 mirror ptat tap vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp_wide2 mirror ptat tap vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp_wide3 mirror ptat tap vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp_wide4 mirror ptat tap vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* in moderate inversion, whose small slope of tap with temperature offsets the self-cascode's.
+* no w = 1 pfet here: its long bins fail the ss models' parameter check
+xmp_narrow1 ptat ptat narrow_s1 vdd sky130_fd_pr__pfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_narrow2 narrow_s1 ptat vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_wide1 mirror ptat tap vdd sky130_fd_pr__pfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_wide2 mirror ptat tap vdd sky130_fd_pr__pfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_wide3 mirror ptat tap vdd sky130_fd_pr__pfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_wide4 mirror ptat tap vdd sky130_fd_pr__pfet_01v8 w=2 l=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* self-cascode, eleven 1.65/19 units a side
-* l = 19 centres the sink on i_ref; 0.1 um of l moves it by about 0.8 %. w = 1.65: at w = 0.45 and
-* the same w/l the spread over process and temperature was nearly three times as wide. 1.8/19 gave
-* the same spread, but the channel's operating point then fell to a false state at 12 of 27
-* supply, temperature and process points. the top stack is saturated, the bottom one in triode
-xmp_top1 scm_gate scm_gate top_s1 vdd sky130_fd_pr__pfet_01v8 w=1.65 l=19 nf=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
-xmp_top2 top_s1 scm_gate top_s2 vdd sky130_fd_pr__pfet_01v8 w=1.65 l=19 nf=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
-xmp_top3 top_s2 scm_gate top_s3 vdd sky130_fd_pr__pfet_01v8 w=1.65 l=19 nf=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
-xmp_top4 top_s3 scm_gate top_s4 vdd sky130_fd_pr__pfet_01v8 w=1.65 l=19 nf=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
-xmp_top5 top_s4 scm_gate top_s5 vdd sky130_fd_pr__pfet_01v8 w=1.65 l=19 nf=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
-xmp_top6 top_s5 scm_gate top_s6 vdd sky130_fd_pr__pfet_01v8 w=1.65 l=19 nf=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
-xmp_top7 top_s6 scm_gate top_s7 vdd sky130_fd_pr__pfet_01v8 w=1.65 l=19 nf=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
-xmp_top8 top_s7 scm_gate top_s8 vdd sky130_fd_pr__pfet_01v8 w=1.65 l=19 nf=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
-xmp_top9 top_s8 scm_gate top_s9 vdd sky130_fd_pr__pfet_01v8 w=1.65 l=19 nf=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
-xmp_top10 top_s9 scm_gate top_s10 vdd sky130_fd_pr__pfet_01v8 w=1.65 l=19 nf=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
-xmp_top11 top_s10 scm_gate tap vdd sky130_fd_pr__pfet_01v8 w=1.65 l=19 nf=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
-xmp_bottom1 tap scm_gate bottom_s1 vdd sky130_fd_pr__pfet_01v8 w=1.65 l=19 nf=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
-xmp_bottom2 bottom_s1 scm_gate bottom_s2 vdd sky130_fd_pr__pfet_01v8 w=1.65 l=19 nf=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
-xmp_bottom3 bottom_s2 scm_gate bottom_s3 vdd sky130_fd_pr__pfet_01v8 w=1.65 l=19 nf=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
-xmp_bottom4 bottom_s3 scm_gate bottom_s4 vdd sky130_fd_pr__pfet_01v8 w=1.65 l=19 nf=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
-xmp_bottom5 bottom_s4 scm_gate bottom_s5 vdd sky130_fd_pr__pfet_01v8 w=1.65 l=19 nf=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
-xmp_bottom6 bottom_s5 scm_gate bottom_s6 vdd sky130_fd_pr__pfet_01v8 w=1.65 l=19 nf=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
-xmp_bottom7 bottom_s6 scm_gate bottom_s7 vdd sky130_fd_pr__pfet_01v8 w=1.65 l=19 nf=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
-xmp_bottom8 bottom_s7 scm_gate bottom_s8 vdd sky130_fd_pr__pfet_01v8 w=1.65 l=19 nf=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
-xmp_bottom9 bottom_s8 scm_gate bottom_s9 vdd sky130_fd_pr__pfet_01v8 w=1.65 l=19 nf=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
-xmp_bottom10 bottom_s9 scm_gate bottom_s10 vdd sky130_fd_pr__pfet_01v8 w=1.65 l=19 nf=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
-xmp_bottom11 bottom_s10 scm_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1.65 l=19 nf=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
+* self-cascode, six 0.45/18.4 units a side
+* l = 18.4 sets ff_hot at 1.79 nA, the i_ref stack's current; 0.1 um of l moves it by 0.7 %.
+* the top stack is saturated, the bottom one in triode
+xmp_top1 scm_gate scm_gate top_s1 vdd sky130_fd_pr__pfet_01v8 w=0.45 l=18.4 nf=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+xmp_top2 top_s1 scm_gate top_s2 vdd sky130_fd_pr__pfet_01v8 w=0.45 l=18.4 nf=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+xmp_top3 top_s2 scm_gate top_s3 vdd sky130_fd_pr__pfet_01v8 w=0.45 l=18.4 nf=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+xmp_top4 top_s3 scm_gate top_s4 vdd sky130_fd_pr__pfet_01v8 w=0.45 l=18.4 nf=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+xmp_top5 top_s4 scm_gate top_s5 vdd sky130_fd_pr__pfet_01v8 w=0.45 l=18.4 nf=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+xmp_top6 top_s5 scm_gate tap vdd sky130_fd_pr__pfet_01v8 w=0.45 l=18.4 nf=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+xmp_bottom1 tap scm_gate bottom_s1 vdd sky130_fd_pr__pfet_01v8 w=0.45 l=18.4 nf=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+xmp_bottom2 bottom_s1 scm_gate bottom_s2 vdd sky130_fd_pr__pfet_01v8 w=0.45 l=18.4 nf=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+xmp_bottom3 bottom_s2 scm_gate bottom_s3 vdd sky130_fd_pr__pfet_01v8 w=0.45 l=18.4 nf=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+xmp_bottom4 bottom_s3 scm_gate bottom_s4 vdd sky130_fd_pr__pfet_01v8 w=0.45 l=18.4 nf=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+xmp_bottom5 bottom_s4 scm_gate bottom_s5 vdd sky130_fd_pr__pfet_01v8 w=0.45 l=18.4 nf=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+xmp_bottom6 bottom_s5 scm_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.45 l=18.4 nf=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 
-* output, one stack of the mirror
+* output, a fourth copy of the mirror
 xmn_out1 sink mirror out_s1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn_out2 out_s1 mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -202,8 +179,7 @@ xre line rd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=
 
 * i_ref
 * ten bias-line units in series carry 1/10 of its 0.5 uA; seven units to four in series divide that
-* by 28, 1.8 nA nominal; in the channel it reads 2.1 to 2.2 nA, the stack's drain sitting on the
-* line at about 1 v. units of one size keep that ratio steady over the corners.
+* by 28, 1.8 nA. units of one size keep the ratios exact in weak inversion at every corner.
 * it runs in both modes, so the spike mode's bias is in place whenever the t-switch closes, and it
 * stops in power-down with vbp at vdd
 xmp1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -442,12 +442,6 @@ breaks a design target or a robustness figure, low costs margin or clarity.
      - replica loop closed on an always-running reference; smaller followers
      - wakeup_long, wakeup_spike_long, ipd_long
      - 150.5 us at every corner; ipd 50.7 nA
-   * - N16
-     - power-down sink at 0.62 to 0.72 of i_ref at 70 C; the spike wake after 10 s missed
-     - high
-     - sink resized to track i_ref
-     - spike_wakeup_long_hot, band to 1.29 ms after ready
-     - 150.5 us at all eight points; out within 3.1 mV
    * - model
      - the real-number model's gain drifts from the transistors, or a wiring slip in the channel
        (a second C_f unit in parallel) goes unseen

@@ -18,37 +18,37 @@ is listed in signoff/pending or kept as a row.
 |---|---|---|---|---|---|---|---|
 | gain | ≥ 38 | 41.58 | 39.66 | 41.56 | 39.66 | dB | A1 extracted, rest schematic |
 | noise | ≤ 6 | 5.682 | 4.266 | 4.607 | 5.326 | uVrms | A1 extracted, rest schematic |
-| f_low | ≤ 300 | 33.27 | 0.005756 | 0.008691 | 21.93 | Hz | A1 extracted, rest schematic |
-| f_high | ≥ 10000 | 11734 | 15533 | 13783 | 13099 | Hz | A1 extracted, rest schematic |
+| f_low | ≤ 300 | 33.27 | 0.005746 | 0.008689 | 21.93 | Hz | A1 extracted, rest schematic |
+| f_high | ≥ 10000 | 11734 | 15532 | 13783 | 13099 | Hz | A1 extracted, rest schematic |
 | wakeup | ≤ 200 | 150.5 | 150.5 | 150.5 | 150.5 | us | A1 extracted, rest schematic |
-| idd | ≤ 16 | 14.25 | 14.35 | 14.38 | 14.2 | uA | A1 extracted, rest schematic |
-| ipd | ≤ 100 | 63.9 | 18.76 | 18.15 | 64.96 | nA | A1 extracted, rest schematic |
+| idd | ≤ 16 | 14.24 | 14.35 | 14.37 | 14.19 | uA | A1 extracted, rest schematic |
+| ipd | ≤ 100 | 49.35 | 10.8 | 10.43 | 50.25 | nA | A1 extracted, rest schematic |
 | noise_stretch | ≤ 4 (stretch) | 5.682 | 4.266 | 4.607 | 5.326 | uVrms | A1 extracted, rest schematic |
 | pm_main | ≥ 45 | 92.81 | 91.82 | 93.12 | 91.47 | deg | A1 extracted, rest schematic |
 | pm_follow | ≥ 45 | 68.85 | 74.53 | 60.6 | 74.54 | deg | A1 extracted, rest schematic |
 | pm_opamp | ≥ 45 | 62.92 | 66.06 | 77.53 | 88.35 | deg | A1 extracted, rest schematic |
-| pm_servo | ≥ 45 | 100.2 | 102.4 | 100.3 | 102.5 | deg | A1 extracted, rest schematic |
+| pm_servo | ≥ 45 | 100.2 | 102.6 | 100.3 | 102.5 | deg | A1 extracted, rest schematic |
 | pm_settle | ≥ 45 | 74.99 | 91.47 | 100.6 | 75.95 | deg | A1 extracted, rest schematic |
-| gmin_offset | ≥ -0.5 … ≤ 0.5 | -8.511e-05 | -0.3691 | -0.3301 | -9.52e-05 | mV | A1 extracted, rest schematic |
-| gmin_wakeup | ≥ -0.5 … ≤ 0.5 | -8.512e-05 | -0.369 | -0.3303 | -9.517e-05 | mV | A1 extracted, rest schematic |
-| leak_drop | ≥ -2 … ≤ 2 | 0.7381 | 0.4555 | 0.4118 | 0.7369 | mV | A1 extracted, rest schematic |
+| gmin_offset | ≥ -0.5 … ≤ 0.5 | -8.509e-05 | -0.3692 | -0.3301 | -9.518e-05 | mV | A1 extracted, rest schematic |
+| gmin_wakeup | ≥ -0.5 … ≤ 0.5 | -8.509e-05 | -0.369 | -0.3302 | -9.517e-05 | mV | A1 extracted, rest schematic |
+| leak_drop | ≥ -2 … ≤ 2 | 0.7381 | 0.4556 | 0.4119 | 0.7369 | mV | A1 extracted, rest schematic |
 | ibias_pd | ≥ -0.1 … ≤ 1.7 | -0.0004263 | -0.0004035 | -0.0004528 | -0.0003863 | V | A1 extracted, rest schematic |
-| wakeup_noise | ≤ 5 | 3.401 | 1.969 | 2.78 | 2.336 | mV | A1 extracted, rest schematic |
-| pd_vref | ≤ 10 | 1.273 | 1.63 | 1.572 | 1.188 | nA | A1 extracted, rest schematic |
-| pm_soft | ≥ 45 | 59.79 | 66.95 | 61.88 | 64.58 | deg | A1 extracted, rest schematic |
+| wakeup_noise | ≤ 5 | 3.388 | 2.017 | 2.831 | 2.323 | mV | A1 extracted, rest schematic |
+| pd_vref | ≤ 10 | 1.682 | 2.13 | 2.046 | 1.603 | nA | A1 extracted, rest schematic |
+| pm_soft | ≥ 45 | 59.79 | 66.95 | 61.73 | 64.58 | deg | A1 extracted, rest schematic |
 | pr_symmetry | ≤ 3 | 2.233 | 1.015 | 1.017 | 2.233 |  | A1 extracted, rest schematic |
 | pr_coupling | ≤ 5 | 1.971 | 2.286 | 2.27 | 1.99 | fF | A1 extracted, rest schematic |
 | wakeup_budget | ≤ 180 | 150.5 | 150.5 | 150.5 | 150.5 | us | A1 extracted, rest schematic |
 | psrr | ≥ 60 | 65.62 | 73.83 | 69.87 | 67.49 | dB | A1 extracted, rest schematic |
-| thd | ≤ 1 | 0.3767 | 0.04342 | 0.1353 | 0.1667 | % | A1 extracted, rest schematic |
+| thd | ≤ 1 | 0.3767 | 0.04338 | 0.1354 | 0.1667 | % | A1 extracted, rest schematic |
 | aol | ≥ 60 | 66.7 | 76.19 | 69.83 | 73.12 | dB | A1 extracted, rest schematic |
 | noise_a2_share | ≤ 40 | 34.41 | 34.47 | 34.24 | 34.4 | % | A1 extracted, rest schematic |
-| spike_f_low | ≥ 100 … ≤ 250 | 180.1 | 141.6 | 230.1 | 114 | Hz | A1 extracted, rest schematic |
-| spike_gain | ≥ 38 | 41.47 | 39.64 | 41.86 | 39.41 | dB | A1 extracted, rest schematic |
-| spike_f_high | ≥ 10000 | 12747 | 16231 | 13753 | 14382 | Hz | A1 extracted, rest schematic |
-| hp_linearity | ≤ 10 | 6.796 | 4.146 | 4.191 | 6.936 | % | A1 extracted, rest schematic |
+| spike_f_low | ≥ 100 … ≤ 250 | 180.1 | 141.7 | 230.2 | 114 | Hz | A1 extracted, rest schematic |
+| spike_gain | ≥ 38 | 41.47 | 39.63 | 41.86 | 39.41 | dB | A1 extracted, rest schematic |
+| spike_f_high | ≥ 10000 | 12747 | 16251 | 13756 | 14382 | Hz | A1 extracted, rest schematic |
+| hp_linearity | ≤ 10 | 6.794 | 4.146 | 4.191 | 6.936 | % | A1 extracted, rest schematic |
 | spike_noise | ≤ 6 | 5.842 | 4.475 | 4.924 | 5.436 | uVrms | A1 extracted, rest schematic |
-| pm_servo_spike | ≥ 45 | 91.76 | 90.59 | 87.42 | 94.26 | deg | A1 extracted, rest schematic |
+| pm_servo_spike | ≥ 45 | 91.76 | 90.68 | 87.45 | 94.26 | deg | A1 extracted, rest schematic |
 | vref_record | ≤ 10 | 2.09 | 2.054 | 2.04 | 2.103 | nA | A1 extracted, rest schematic |
 
 The main amplifier alone, extracted (`signoff sim benches/crossings/juramp_ota_crossings.toml ota`):

@@ -404,8 +404,7 @@ eight follower units of the sections' own size, must draw i_ref. Its current, th
 diode and a 2/8 mirror into the line, is integrated on the line against the i_ref stack, so the
 line settles where each section device carries i_ref / 16. i_ref is the 0.5 uA bias line divided
 by 10 (ten 4/4 units in series) and by 28 (seven NMOS units in parallel against four in series),
-1.8 nA nominal and 2.08 to 2.22 nA in the channel's operating point, where the stack's drain sits on
-the line at about 1 V. A 34 fF MIM from out to n12, three quarters down the chain, adds lead. The element is
+1.8 nA. A 34 fF MIM from out to n12, three quarters down the chain, adds lead. The element is
 biased in both modes, and hp_on drives only the T-switch. In power-down vbp at vdd stops i_ref,
 and a sink of about the same current from a reference that runs always (juramp_hp_pdref, in the
 same file) takes its place on the line, so the loop stays closed and the line stays where it
@@ -511,21 +510,19 @@ between power-down and recording. The following choices make the wake tolerant o
   10 mV at ss_cold (wakeup_spike, scratch copy).
 - With that ideal sink and 0.8/4 followers, r from 0.8 to 1.25 kept the wake after 10 s within the
   band at every corner, and r = 0.7 left out 5.3 mV off at ff_hot. The reference's current follows
-  the PMOS specific current (an all-NMOS first version spread 1.41x from ss_cold to ff_hot); its
-  sizes are set against the in-circuit i_ref, as the note on the sink's ratio below tells.
+  the PMOS specific current, which moves 1.12x from ss_cold to ff_hot against 1.48x for NMOS (an
+  all-NMOS first version spread 1.41x), and its self-cascode's length puts ff_hot at 1.79 nA.
 - The replica's followers are eight units of the sections' own size, so that their current
   density matches. With 0.8/4 followers the lowest of the thirty mismatch samples of
   spike_f_low at tt fell to 99.0 Hz (limit 100). The replica's diode and mirror, 1/4 before, are
   2/8, since their mismatch is an error in i_ref, and the lowest sample rose to 118 Hz (ac_spike at
   tt, scratch copy).
 
-Alone (scratch decks, out at the line's recording level) the reference sinks 0.94 to 1.07 of the
-channel's in-circuit i_ref with tt, ss and ff transistors at 1.7, 1.8 and 1.9 V and 0, 27 and 70 C,
-and draws 11.8 to 13.6 nA; 0.1 um of its self-cascode's length moves its current by about 0.8 %.
-Over thirty mismatch samples at tt its current spreads by 3.6 % (sigma, 1.96 to 2.31 nA). With pd
-held, a 10 us supply ramp brings it within 5 % of its current in 390 to 500 us, and a 1 ms ramp 0.25
-to 0.6 ms after the ramp ends (tt, ss and ff at 0 and 70 C). Its start-up pulls both gate lines low
-while the core is dead; a single kick left the self-cascode a second dead state in the supply-ramp transient. Its
+Alone (scratch decks, out at 1.1 V) the reference gives r = 1.05 / 0.90 / 1.00 and draws 5.5 / 4.7 /
+5.3 nA, and 0.1 um of its self-cascode's length moves its current by about 0.7 %; r spreads by 8.8 % (sigma, thirty mismatch samples at tt, 0.82 to 1.22), against the 7 %
+aimed for, which would take about 560 um² of gate against its 400. A 10 us supply ramp brings it
+within 5 % of its current in 240 to 340 us. Its start-up pulls both gate lines low while the core is
+dead; a single kick left the self-cascode a second dead state in the supply-ramp transient. Its
 first cut steered the output into vdd while recording, through an lvt NMOS driven by a local
 inverter, so that the copy never stopped. With it, the wakeup bench's operating point converged to a
 false state at ss_cold in spike mode (out 36 mV above vss, the line at vdd with 2.1 nA unbalanced on
@@ -560,8 +557,7 @@ scaled to the follower.
 
 An operating point of the element alone (the hp bench's circuit, scratch copy) puts each
 follower's current at 31 pA / 0.27 nA / 1.8 nA at ss_cold / tt / ff_hot with the 1.2/6.5
-followers. In the channel's recording operating point (scratch copy) the power-down copy carries
-2.11 / 2.28 / 2.37 nA with its drain at vdd, against i_ref's 2.08 / 2.15 / 2.22 nA.
+followers, and the power-down copy at 1.67 / 1.93 / 1.86 nA with its drain at vdd.
 
 In the signoff run with the change, the wake after 10 s of power-down takes 150.5 us at every
 corner, with out within 1.0 / 4.1 / 2.7 mV of V_DC from ready to the test step in spike mode (1.1 /
@@ -577,49 +573,26 @@ power-downs between the bench's short one and 10 s, a change of hp during power-
 replica loop's stability with the power-down sink, which the plan's review of this change also
 asked for.
 
-**The power-down sink ran at 0.62 to 1.07 of i_ref.** After 10 s of power-down the spike-mode
-wake left the 5 mV band for up to 1.1 ms at 70 C: 856 / 1131 / 993 us at tt 1.7 V / ss 1.7 V / ss
-1.9 V, with out 6.6 / 7.7 / 6.8 mV below V_DC some 330 us after ready (wakeup_spike_long with the
-row spike_wakeup_long_hot, A1 extracted, rest schematic). In power-down the line settles where the
-replica draws the sink's current, so the sink's ratio r to i_ref sets how far v_b moves; at the
-wake the loop pulls the line back while the chain is already on S, and the followers carry that
-move into the chain. The first reference's pair (2/10 units) sat where its tap hardly
-moved with temperature (86 to 88 mV from 27 to 70 C at tt), so its current fell 18 % from 0 to 70 C,
-while the in-circuit i_ref, 2.08 to 2.22 nA and not the nominal 1.8 nA since its stack's drain sits
-on the line, rises 6 %. Over tt, ss and ff at 1.7, 1.8 and 1.9 V and 0, 27 and 70 C, r (the
-reference alone with its drain at the line's recording level, against the channel's operating
-point) spanned 0.62 at ss 1.7 V 70 C to 1.07 at ff 1.9 V 0 C. The benches had missed it: the long
-wake ran only at the three corners, where r was 0.87 / 0.77 / 0.81, and the tissue step at 400 us
-ended the band 190 us after ready, before the peak.
+**Open: the power-down sink runs at 0.62 to 1.07 of i_ref.** After 10 s of power-down the
+spike-mode wake leaves the 5 mV band for up to 1.1 ms at 70 C: 856 / 1131 / 993 us at tt 1.7 V / ss
+1.7 V / ss 1.9 V, with out 6.6 / 7.7 / 6.8 mV below V_DC some 330 us after ready (wakeup_spike_long
+for the row spike_wakeup_long_hot, A1 extracted, rest schematic). In power-down the line settles
+where the replica draws the sink's current, so the sink's ratio r to i_ref sets how far v_b moves.
+The reference's pair (2/10 units) sits where its tap hardly moves with temperature (86 to 88 mV from
+27 to 70 C at tt), so its current falls 18 % from 0 to 70 C, while the in-circuit i_ref, 2.08 to
+2.22 nA and not the nominal 1.8 nA, rises 6 %. Over tt, ss and ff at 1.7, 1.8 and 1.9 V and 0, 27
+and 70 C, r (the reference alone, drain at the line's recording level, scratch decks) spans 0.62 at
+ss 1.7 V 70 C to 1.07 at ff 1.9 V 0 C.
 
-The reference's sizes were searched against that ratio, in ln(r_max / r_min) over nine to
-twenty-seven of those points, before r was centred by the self-cascode's length:
-
-| pair units | self-cascode units a side | core against sink | spread of ln r | gate |
-|---|---|---|---|---|
-| 2/10 | 6 of 0.45/18.4 | 1 | 0.55 | 380 um² |
-| 2/20 | 6 of 0.45/18.4 | 1 | 0.36 | |
-| 4/10, 4/5, 8/4, 8/2 | 6 of 0.45/18.4 | 1 | 0.54 to 0.92 | |
-| 2/20 | 26 of 1.8/19.6 | 1 | 0.16 | 2230 um² |
-| 2/20 | 3 of 0.45/19 | 2 | 0.34 | |
-| 2/20 | 12 of 1.8/19 | 2 | 0.12 | |
-| 2/20 | 11 of 1.65/19 | 2 | 0.13 | 1210 um² |
-
-A wider or shorter pair widened the spread, and the self-cascode's narrow 0.45 units spread nearly
-three times as far as 1.65 units of the same w/l. 1.8/19 units gave the same
-spread, but the channel's operating point (the wakeup bench's recording .op) then fell back to
-ngspice's transient op and a false state, line at vdd and out near vss, at 12 of the 27 points;
-without the start-up's kick every point converged, which points to the kick's leakage-held sense
-node. With 1.65/19 units every one of the 27 points converges, and so do sixty
-mismatch samples (ten seeds in each mode at the three corners, scratch decks), where the reference
-before the change fell to the false state once, spike mode at ss_cold, seed 9. The sink now stays
-within 0.94 to 1.07 of i_ref over the 27 points (2.02 to 2.30 nA), and its supply current rose from
-4.0 to 6.7 nA to 11.8 to 13.6 nA.
-
-With it, wakeup_spike_long gives 150.5 us at the three corners and at tt, ss and ff at 70 C and 1.7
-and 1.9 V, with out within 3.1 mV of V_DC from ready to 1.29 ms after it (signoff sim
-signoff/juramp.toml wakeup_spike_long). ipd over 5 to 10 s of spike-mode power-down rose from 50.7
-to 67.5 nA at ff_hot: the followers now draw their recording current there, where r was 0.81.
+Attempt 1 resized the reference: pair units 2/20, eleven 1.65/19 self-cascode units a side, the
+core at twice the sink. r then stayed within 0.94 to 1.07 over the 27 points, and the long wake held
+150.5 us with out within 3.1 mV at all eight points run (signoff sim). The search is kept in its
+commit. The CI run failed on it: the channel's operating point fell back to ngspice's transient op
+in the offset bench at ss_cold, mismatch sample 29, and in the planted settle-slip fault's wakeup
+bench at ff_hot, and spike_wakeup_noise rose from 6.47 to 7.27 mV at ff_hot. Scratch decks had found
+the same fallback at 12 of the 27 points with 1.8/19 units and at none with the kick of the start-up
+removed, which points to the start-up's leakage-held sense node. The change was reverted; a start-up
+that the .op solves without the fallback comes first.
 
 **At ss_cold the replica loop railed.** A standard PMOS diode's V_SG of 0.85 V put the replica's
 drain at vref, so the loop railed, R_hp read 0.01 Gohm and wide-mode f_high 9.8 kHz. An lvt PMOS
