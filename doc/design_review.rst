@@ -442,6 +442,12 @@ breaks a design target or a robustness figure, low costs margin or clarity.
      - replica loop closed on an always-running reference; smaller followers
      - wakeup_long, wakeup_spike_long, ipd_long
      - 150.5 us at every corner; ipd 50.7 nA
+   * - N16
+     - power-down sink at 0.62 to 0.72 of i_ref at 70 C; the spike wake after 10 s misses
+     - high
+     - open: a resize held the wake but broke .op convergence, reverted
+     - spike_wakeup_long_hot (signoff sim wakeup_spike_long)
+     - 856 / 1131 / 993 us at tt 1.7 V, ss 1.7 V, ss 1.9 V: unmet
    * - model
      - the real-number model's gain drifts from the transistors, or a wiring slip in the channel
        (a second C_f unit in parallel) goes unseen
